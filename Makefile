@@ -1,0 +1,46 @@
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := lintock_trim lintock_ref lintock_ramp lintock_comp lintock_pump lintock_pumpbuf lintock_vco
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/lintock_ctrl.sv
+COSIM := build/cosim/lintock_ctrl_cosim.so
+
+.PHONY: all netlist cosim synth test loop clean
+all: netlist cosim synth
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 without a netlist when runs collide, so the result is checked
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist of $*"; rm -f $@; exit 1; }
+
+build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch xschem/lintock_pumpbuf.sym
+
+# the logic inside ngspice, through d_cosim
+cosim: $(COSIM)
+$(COSIM): $(RTL) rtl/lintock_ctrl_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module lintock_ctrl_cosim $(abspath $(RTL)) $(abspath rtl/lintock_ctrl_cosim.v) > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen made no $@"; cat build/cosim/vlnggen.log; exit 1; }
+
+# the logic as kit cells, for transistor-level benches
+synth: build/synth/lintock_ctrl.spice
+build/synth/lintock_ctrl.spice: $(RTL) flow/synth.tcl flow/spice.tcl
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/synth/yosys.log > /dev/null
+	tclsh flow/spice.tcl build/synth/lintock_ctrl.json $@
+
+# the project's tests: measurement code, then sign-off on every configuration
+test: all
+	tclsh tests/all.tcl
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# one whole-loop run at typical, printing the locked frequency
+loop: all
+	signoff sim signoff/lintock.toml loop --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+# supply current in lock at the typical code, logic as the kit's transistor-level cells, mean over 8 intervals
+
+source [file join [file dirname [info script]] .. scripts loop.tcl]
+
+set code $loop::typical_code
+set passives [loop::passives]
+set expected [expr {16.0 / ([loop::resistance $passives $code] * [dict get $passives capacitance])}]
+set preset [loop::vctrl_for [loop::vco_curve $code {0.1 0.3 0.5 0.7 0.9}] $expected]
+
+# four intervals to settle from the preset, then eight to average
+set table [loop::whole idd $code $preset 14 $expected logic_cells {i(vdd)}]
+set starts [wave::crossings [dict get $table time] [dict get $table v(rstb)] 0.9 rise]
+if {[llength $starts] < 13} { error "only [llength $starts] intervals started" }
+set from [lindex $starts 4]
+set to [lindex $starts 12]
+set amperes [expr {-[wave::mean [dict get $table time] [dict get $table i(vdd)] $from $to]}]
+puts [format "averaged over %.3f us from %.3f us" [expr {($to - $from) * 1e6}] [expr {$from * 1e6}]]
+puts [format "supply_ma = %.5f" [expr {$amperes * 1e3}]]

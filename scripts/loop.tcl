@@ -1,0 +1,264 @@
+# decks of the whole loop and its parts, written and run for the command benches
+# every deck reads the corner's models and the cells from the files that signoff names
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval loop {
+  variable root [file normalize [file join [file dirname [info script]] ..]]
+  variable cosim [file join $root build cosim lintock_ctrl_cosim.so]
+  variable periods 20
+  # the typical trim code, from the trim bench at tt; the loop bench runs it at every corner
+  variable typical_code 19
+}
+
+proc loop::need {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set: run this bench through signoff" }
+  return $::env($name)
+}
+
+proc loop::code_bits {code} {
+  if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "trim code $code is not 0 to 31" }
+  return [lmap bit {4 3 2 1 0} { expr {($code >> $bit) & 1} }]
+}
+
+# netlist lines common to every deck
+proc loop::preamble {title} {
+  variable root
+  set header [need SIGNOFF_HEADER]
+  set netlist [need SIGNOFF_NETLIST]
+  return [join [list "* $title" ".include \"$header\"" ".include \"$netlist\"" \
+    ".include \"[file join $root spice lintock.spice]\"" \
+    "vdd vdd 0 {vdd}" "vss vss 0 0" "vddtb vddtb 0 {vdd}"] "\n"]
+}
+
+# the kit's standard cells, for the logic's drivers and loads
+proc loop::kit_cells {} {
+  return ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
+}
+
+# trim pins as static levels, through the resistance of a pad and wire
+proc loop::trim_pins {code} {
+  set lines {}
+  foreach bit [code_bits $code] name {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} {
+    lappend lines "r[string tolower $name] [string tolower $name] [expr {$bit ? "vdd" : "vss"}] 100"
+  }
+  return [join $lines "\n"]
+}
+
+# the logic in d_cosim with its drivers and clock pins, read from the bench library with $ROOT filled in
+proc loop::library {} {
+  variable root
+  variable cosim
+  if {![file exists $cosim]} { error "no $cosim: run make first" }
+  set handle [open [file join $root benches logic.spice] r]
+  set text [string map [list {$ROOT} $root] [read $handle]]
+  close $handle
+  set path [file join [need SIGNOFF_DIR] logic.spice]
+  set handle [open $path w]
+  puts $handle $text
+  close $handle
+  return ".include \"$path\""
+}
+
+proc loop::logic {} {
+  return [join [list [library] "xlogic clk en dec rstb hold cmp up dn lock vdd vss lintock_logic"] "\n"]
+}
+
+# the synthesised logic as the kit's transistor-level cells, with the pin load on CLK
+proc loop::logic_cells {} {
+  variable root
+  set netlist [file join $root build synth lintock_ctrl.spice]
+  if {![file exists $netlist]} { error "no $netlist: run make first" }
+  return [join [list ".include \"$netlist\"" \
+    "xctrl clk en dec rstb hold cmp up dn lock vdd vss lintock_ctrl" "cpin clk vss 50f"] "\n"]
+}
+
+proc loop::clock_pins {} {
+  return [join [list [library] "xclockpins clk vdd vss lintock_clock_pins"] "\n"]
+}
+
+# EN through its buffer: a short low pulse at the start clears the logic
+proc loop::enable {low_until} {
+  return [join [list \
+    "ven en_in 0 pwl(0 0 $low_until 0 [expr {$low_until + 50e-12}] {vdd})" \
+    "xdrive_en en_in vss vss vddtb vddtb en sky130_fd_sc_hd__buf_2"] "\n"]
+}
+
+# run ngspice on a deck in the bench's folder, and fail on any error it reports
+proc loop::run {name text} {
+  set folder [need SIGNOFF_DIR]
+  set deck [file join $folder $name.sp]
+  set handle [open $deck w]
+  puts $handle $text
+  puts $handle ".end"
+  close $handle
+  set log [file join $folder $name.log]
+  if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    error "ngspice failed on $name: $message (see $log)"
+  }
+  set handle [open $log r]
+  set output [read $handle]
+  close $handle
+  foreach line [split $output "\n"] {
+    if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!} $line]} {
+      error "ngspice on $name: [string trim $line] (see $log)"
+    }
+  }
+  return $output
+}
+
+proc loop::value {output name} {
+  if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+    error "no value of $name in the output"
+  }
+  return $value
+}
+
+# the kit's resistance of each trim body and capacitance of each ramp capacitor, each device alone at the corner
+proc loop::passives {} {
+  set netlist [need SIGNOFF_NETLIST]
+  set handle [open $netlist r]
+  set text [string map [list "\n+" " "] [read $handle]]
+  close $handle
+  set cell {}
+  set bodies {}
+  set capacitors {}
+  foreach line [split $text "\n"] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set cell [string tolower $name] }
+    if {$cell eq "lintock_trim" && [regexp -nocase {^\s*(xrbase\S*|xrbit[0-4]\S*)\s.*sky130_fd_pr__res_high_po\S*\s+(.*)$} $line -> name values]} {
+      lappend bodies [string tolower $name] $values
+    }
+    if {$cell eq "lintock_ramp" && [regexp -nocase {^\s*(xcramp\S*)\s.*sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> name values]} {
+      lappend capacitors [string tolower $name] $values
+    }
+  }
+  if {![llength $bodies]} { error "the trim array has no resistor bodies named rbase or rbit<k>" }
+  if {![llength $capacitors]} { error "the ramp has no capacitors named cramp" }
+
+  set lines [list "* passives alone" [lindex [split [preamble passives] "\n"] 1]]
+  set resistor_prints {}
+  set capacitor_prints {}
+  foreach {name values} $bodies {
+    set values [regsub -all -nocase {\m(mult|m)=\S+} $values ""]
+    lappend lines "v$name n$name 0 1" "x$name n$name 0 0 sky130_fd_pr__res_high_po $values"
+    lappend resistor_prints "let r_$name = -1 / i(v$name)" "print r_$name"
+  }
+  foreach {name values} $capacitors {
+    set values [regsub -all -nocase {\m(mult|m|mf)=\S+} $values ""]
+    lappend lines "v$name n$name 0 dc 0 ac 1" "x$name n$name 0 sky130_fd_pr__cap_mim_m3_1 $values"
+    lappend capacitor_prints "let c_$name = -imag(i(v$name)\[0\]) / (2 * pi * 1e6)" "print c_$name"
+  }
+  lappend lines ".control" "op" {*}$resistor_prints "ac lin 1 1e6 1e6" {*}$capacitor_prints ".endc"
+  set output [run passives [join $lines "\n"]]
+
+  set base 0.0
+  set bits {0.0 0.0 0.0 0.0 0.0}
+  foreach {name values} $bodies {
+    set ohms [value $output r_$name]
+    if {[regexp {^xrbase} $name]} {
+      set base [expr {$base + $ohms}]
+    } else {
+      regexp {^xrbit([0-4])} $name -> bit
+      lset bits $bit [expr {[lindex $bits $bit] + $ohms}]
+    }
+  }
+  set farads 0.0
+  foreach {name values} $capacitors {
+    set farads [expr {$farads + [value $output c_$name]}]
+  }
+  return [dict create base $base bits $bits capacitance $farads]
+}
+
+# the kit's R at a code: the base and every section whose bit is low
+proc loop::resistance {passives code} {
+  set ohms [dict get $passives base]
+  foreach bit {0 1 2 3 4} {
+    if {!(($code >> $bit) & 1)} { set ohms [expr {$ohms + [lindex [dict get $passives bits] $bit]}] }
+  }
+  return $ohms
+}
+
+# the ring's frequency at fixed VCTRL levels, with the reference at the code
+proc loop::vco_curve {code levels} {
+  set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1n] \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
+    "xramp_load vdd iramp sky130_fd_pr__res_high_po w=0.69 l=20" \
+    "xvco vctrl pbias en clk vdd vss lintock_vco" \
+    "vctrl vctrl_src 0 {vctrl}" "rctrl vctrl_src vctrl 10k" ".param vctrl=0" ".save v(clk)" ".control"]
+  set index 0
+  foreach level $levels {
+    incr index
+    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 600n 0 100p" \
+      "meas tran first when v(clk)=0.9 rise=20" "meas tran last when v(clk)=0.9 rise=40" \
+      "let f$index = 20 / (last - first)" "print f$index"
+  }
+  lappend lines ".endc"
+  set output [run vco_curve [join $lines "\n"]]
+  set curve {}
+  set index 0
+  foreach level $levels {
+    incr index
+    lappend curve $level [value $output f$index]
+  }
+  return $curve
+}
+
+# VCTRL for a frequency, by linear interpolation on a rising curve
+proc loop::vctrl_for {curve frequency} {
+  set points [llength $curve]
+  for {set index 0} {$index + 3 < $points} {incr index 2} {
+    lassign [lrange $curve $index [expr {$index + 3}]] low f_low high f_high
+    if {$frequency >= $f_low && $frequency <= $f_high} {
+      return [expr {$low + ($frequency - $f_low) * ($high - $low) / ($f_high - $f_low)}]
+    }
+  }
+  error "[format %.2f [expr {$frequency / 1e6}]] MHz lies outside the VCO curve $curve"
+}
+
+# the whole loop from VCTRL preset, for a count of intervals at the expected frequency
+proc loop::whole {name code preset intervals frequency {logic logic} {saved {}}} {
+  variable periods
+  set stop [expr {$intervals * $periods / $frequency}]
+  set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}$saved]
+  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] [enable 0.5n] \
+    "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
+    ".ic v(xdut.vctrl)=$preset" ".save $saved" \
+    ".control" "set wr_singlescale" "set wr_vecnames" \
+    "tran 20p $stop 0 100p uic" \
+    "wrdata [file join [need SIGNOFF_DIR] $name.txt] $saved" ".endc"]
+  run $name [join $lines "\n"]
+  return [wave::read_table [file join [need SIGNOFF_DIR] $name.txt]]
+}
+
+# per-interval frequencies from the ramp starts, and the figures in lock
+proc loop::locked {table {after_lock 16}} {
+  variable periods
+  set times [dict get $table time]
+  set starts [wave::crossings $times [dict get $table v(rstb)] 0.9 rise]
+  set frequencies [wave::interval_frequencies $starts $periods]
+  set lock_edges [wave::crossings $times [dict get $table v(lock)] 0.9 rise]
+  set locked [expr {[llength $lock_edges] > 0}]
+  if {$locked} {
+    set since [lindex $lock_edges 0]
+    set whole {}
+    foreach start [lrange $starts 0 end-1] frequency $frequencies {
+      if {$start >= $since} { lappend whole $frequency }
+    }
+    set whole [lrange $whole 0 [expr {$after_lock - 1}]]
+  } else {
+    set whole [lrange $frequencies end-[expr {$after_lock - 1}] end]
+  }
+  if {[llength $whole] < 2} { error "fewer than two whole intervals in lock" }
+  set mean [expr {[tcl::mathop::+ {*}$whole] / double([llength $whole])}]
+  return [dict create locked $locked f $mean spread [wave::spread_pct $whole] intervals [llength $whole] \
+    all $frequencies]
+}
+
+# the loop at a code, preset from the ring's curve at an expected frequency, run for a count of intervals
+proc loop::lock_at {name code expected intervals} {
+  set curve [vco_curve $code {0.1 0.3 0.5 0.7 0.9}]
+  set preset [vctrl_for $curve $expected]
+  puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
+  return [locked [whole $name $code $preset $intervals $expected]]
+}

@@ -1,0 +1,119 @@
+# waveform reading and clock measurement for benches and the production trim procedure
+
+namespace eval wave {
+  namespace export read_table crossings interval_frequencies clock_frequency spread_pct pick_code
+}
+
+# a table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
+# a header of names, then one row of numbers per time point
+proc wave::read_table {path} {
+  if {![file readable $path]} { error "no waveform file $path" }
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  set lines [split [string trim $text] "\n"]
+  if {[llength $lines] < 3} { error "waveform $path holds no data" }
+  set names [lmap name [lindex $lines 0] { string tolower $name }]
+  set columns [llength $names]
+  set table [dict create]
+  foreach name $names { dict set table $name {} }
+  set row 1
+  foreach line [lrange $lines 1 end] {
+    incr row
+    if {[llength $line] != $columns} { error "waveform $path line $row has [llength $line] fields, not $columns" }
+    foreach name $names value $line {
+      if {![string is double -strict $value]} { error "waveform $path line $row: '$value' is not a number" }
+      dict lappend table $name $value
+    }
+  }
+  set times [dict get $table [lindex $names 0]]
+  set last -Inf
+  foreach time $times {
+    if {$time < $last} { error "waveform $path: time runs backwards at $time" }
+    set last $time
+  }
+  return $table
+}
+
+# interpolated times at which values cross level in the given direction (rise or fall)
+proc wave::crossings {times values level direction} {
+  if {$direction ni {rise fall}} { error "direction must be rise or fall, not $direction" }
+  set found {}
+  set previous_time [lindex $times 0]
+  set previous [lindex $values 0]
+  foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+    set up [expr {$previous < $level && $value >= $level}]
+    set down [expr {$previous > $level && $value <= $level}]
+    if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+      lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+    }
+    set previous_time $time
+    set previous $value
+  }
+  return $found
+}
+
+# mean frequency of each interval between consecutive marks that span periods clock periods
+proc wave::interval_frequencies {marks periods} {
+  if {[llength $marks] < 2} { error "fewer than two interval marks" }
+  set frequencies {}
+  foreach start [lrange $marks 0 end-1] stop [lrange $marks 1 end] {
+    if {$stop <= $start} { error "interval marks are not increasing" }
+    lappend frequencies [expr {$periods / ($stop - $start)}]
+  }
+  return $frequencies
+}
+
+# mean frequency over the whole periods between the first and last rising edge after a time
+proc wave::clock_frequency {times values level {after 0}} {
+  set edges [lmap edge [crossings $times $values $level rise] { if {$edge < $after} continue; set edge }]
+  if {[llength $edges] < 3} { error "fewer than three clock edges after $after s" }
+  return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# peak-to-peak spread of a list, in percent of its mean
+proc wave::spread_pct {values} {
+  if {[llength $values] < 2} { error "a spread needs two values at least" }
+  set sorted [lsort -real $values]
+  set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+  return [expr {100.0 * ([lindex $sorted end] - [lindex $sorted 0]) / $mean}]
+}
+
+# the code whose frequency lies nearest the target, from a list of code and frequency pairs;
+# a tie goes to the lower code, whatever the order of the list
+proc wave::pick_code {pairs target} {
+  if {[llength $pairs] == 0 || [llength $pairs] % 2} { error "code and frequency pairs are needed" }
+  set best {}
+  foreach {code frequency} $pairs {
+    if {![string is integer -strict $code] || ![string is double -strict $frequency]} {
+      error "'$code $frequency' is not a code and a frequency"
+    }
+    set error [expr {abs($frequency - $target)}]
+    if {$best eq {} || $error < [lindex $best 1] || ($error == [lindex $best 1] && $code < [lindex $best 0])} {
+      set best [list $code $error]
+    }
+  }
+  return [lindex $best 0]
+}
+
+# time average of a waveform between two times, by the trapezoid rule
+proc wave::mean {times values from to} {
+  if {$to <= $from} { error "an average needs a window that ends after it starts" }
+  if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "the window $from to $to lies outside the waveform" }
+  set area 0.0
+  set previous_time [lindex $times 0]
+  set previous [lindex $values 0]
+  foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+    set start [expr {max($previous_time, $from)}]
+    set stop [expr {min($time, $to)}]
+    if {$stop > $start && $time > $previous_time} {
+      set slope [expr {($value - $previous) / ($time - $previous_time)}]
+      set at_start [expr {$previous + $slope * ($start - $previous_time)}]
+      set at_stop [expr {$previous + $slope * ($stop - $previous_time)}]
+      set area [expr {$area + 0.5 * ($at_start + $at_stop) * ($stop - $start)}]
+    }
+    set previous_time $time
+    set previous $value
+  }
+  return [expr {$area / ($to - $from)}]
+}

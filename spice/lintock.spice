@@ -1,0 +1,16 @@
+* lintock: trim array, core and ring, with the logic's ports
+
+.include lintock_core.spice
+
+.subckt lintock EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK DEC RSTB HOLD CMP UP DN VDD VSS
+
+xtrim VDD VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS lintock_trim
+xcore VREF VCTRL NBIAS PBIAS RSTB HOLD CMP UP DN DEC EN VDD VSS lintock_core
+xvco VCTRL PBIAS EN CLK VDD VSS lintock_vco
+
+* wire loads from the trim array and to the ring, estimated
+cw_vref VREF VSS 12f
+cw_vctrl VCTRL VSS 10f
+cw_pbias_vco PBIAS VSS 10f
+
+.ends
