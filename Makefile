@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/lintock_ctrl.sv
 COSIM := build/cosim/lintock_ctrl_cosim.so
 
-.PHONY: all netlist cosim synth test loop clean
+.PHONY: all netlist schematics cosim synth test loop clean
 all: netlist cosim synth
 
 netlist: $(NETLISTS)
@@ -13,10 +13,17 @@ netlist: $(NETLISTS)
 # xschem exits 0 without a netlist when runs collide, so the result is checked
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/netlist -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist of $*"; rm -f $@; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "$* uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
 
 build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch xschem/lintock_pumpbuf.sym
+
+# the leaf schematics are typed out by the scripts in xschem/gen; run after changing a script
+schematics:
+	cd xschem/gen && python3 trim.py ../lintock_trim.sch && python3 ref.py ../lintock_ref.sch \
+	  && python3 pump.py ../lintock_pump.sch && python3 pumpbuf.py ../lintock_pumpbuf.sch \
+	  && python3 ramp_comp.py .. && python3 vco.py sch=../lintock_vco.sch
 
 # the logic inside ngspice, through d_cosim
 cosim: $(COSIM)

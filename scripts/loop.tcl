@@ -93,7 +93,7 @@ proc loop::run {name text} {
   puts $handle ".end"
   close $handle
   set log [file join $folder $name.log]
-  if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+  if {[catch {exec ngspice -b $deck >& $log} message]} {
     error "ngspice failed on $name: $message (see $log)"
   }
   set handle [open $log r]
@@ -125,14 +125,14 @@ proc loop::passives {} {
   set capacitors {}
   foreach line [split $text "\n"] {
     if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set cell [string tolower $name] }
-    if {$cell eq "lintock_trim" && [regexp -nocase {^\s*(xrbase\S*|xrbit[0-4]\S*)\s.*sky130_fd_pr__res_high_po\S*\s+(.*)$} $line -> name values]} {
+    if {$cell eq "lintock_trim" && [regexp -nocase {^\s*(xrbase\S*|xrtrim[0-4]_\S*)\s.*sky130_fd_pr__res_high_po\S*\s+(.*)$} $line -> name values]} {
       lappend bodies [string tolower $name] $values
     }
     if {$cell eq "lintock_ramp" && [regexp -nocase {^\s*(xcramp\S*)\s.*sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> name values]} {
       lappend capacitors [string tolower $name] $values
     }
   }
-  if {![llength $bodies]} { error "the trim array has no resistor bodies named rbase or rbit<k>" }
+  if {![llength $bodies]} { error "the trim array has no resistor bodies named rbase or rtrim<k>_" }
   if {![llength $capacitors]} { error "the ramp has no capacitors named cramp" }
 
   set lines [list "* passives alone" [lindex [split [preamble passives] "\n"] 1]]
@@ -146,7 +146,7 @@ proc loop::passives {} {
   foreach {name values} $capacitors {
     set values [regsub -all -nocase {\m(mult|m|mf)=\S+} $values ""]
     lappend lines "v$name n$name 0 dc 0 ac 1" "x$name n$name 0 sky130_fd_pr__cap_mim_m3_1 $values"
-    lappend capacitor_prints "let c_$name = -imag(i(v$name)\[0\]) / (2 * pi * 1e6)" "print c_$name"
+    lappend capacitor_prints "let c_$name = -imag(i(v$name)) / (2 * pi * 1e6)" "print c_$name"
   }
   lappend lines ".control" "op" {*}$resistor_prints "ac lin 1 1e6 1e6" {*}$capacitor_prints ".endc"
   set output [run passives [join $lines "\n"]]
@@ -158,7 +158,7 @@ proc loop::passives {} {
     if {[regexp {^xrbase} $name]} {
       set base [expr {$base + $ohms}]
     } else {
-      regexp {^xrbit([0-4])} $name -> bit
+      regexp {^xrtrim([0-4])_} $name -> bit
       lset bits $bit [expr {[lindex $bits $bit] + $ohms}]
     }
   }
@@ -180,18 +180,18 @@ proc loop::resistance {passives code} {
 
 # the ring's frequency at fixed VCTRL levels, with the reference at the code
 proc loop::vco_curve {code levels} {
-  set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1n] \
+  set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
     "xref vref iramp nbias pbias en vdd vss lintock_ref" \
-    "xramp_load vdd iramp sky130_fd_pr__res_high_po w=0.69 l=20" \
+    "xramp_load vdd iramp vss sky130_fd_pr__res_high_po w=0.69 l=20" \
     "xvco vctrl pbias en clk vdd vss lintock_vco" \
     "vctrl vctrl_src 0 {vctrl}" "rctrl vctrl_src vctrl 10k" ".param vctrl=0" ".save v(clk)" ".control"]
   set index 0
   foreach level $levels {
     incr index
-    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 600n 0 100p" \
-      "meas tran first when v(clk)=0.9 rise=20" "meas tran last when v(clk)=0.9 rise=40" \
-      "let f$index = 20 / (last - first)" "print f$index"
+    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 330n 0 100p" \
+      "meas tran first when v(clk)=0.9 rise=6" "meas tran last when v(clk)=0.9 rise=14" \
+      "let f$index = 8 / (last - first)" "print f$index"
   }
   lappend lines ".endc"
   set output [run vco_curve [join $lines "\n"]]
@@ -221,7 +221,7 @@ proc loop::whole {name code preset intervals frequency {logic logic} {saved {}}}
   variable periods
   set stop [expr {$intervals * $periods / $frequency}]
   set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}$saved]
-  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] [enable 0.5n] \
+  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] [enable 0.5e-9] \
     "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
     ".ic v(xdut.vctrl)=$preset" ".save $saved" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
@@ -257,7 +257,7 @@ proc loop::locked {table {after_lock 16}} {
 
 # the loop at a code, preset from the ring's curve at an expected frequency, run for a count of intervals
 proc loop::lock_at {name code expected intervals} {
-  set curve [vco_curve $code {0.1 0.3 0.5 0.7 0.9}]
+  set curve [vco_curve $code {0.15 0.45 0.75}]
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
   return [locked [whole $name $code $preset $intervals $expected]]

@@ -1,0 +1,62 @@
+ramp interval at balance, trim code 19
+.param mc_mm_switch=1
+.param tramp=160n
+.param tsettle=500n
+.param tstart={tsettle+200n}
+
+vdd vdd 0 {vdd}
+
+* trim code 10011
+vtrimhigh trimhigh_in 0 {vdd}
+vtrimlow trimlow_in 0 0
+xbuftrimhigh trimhigh_in 0 0 vdd vdd trimhigh sky130_fd_sc_hd__buf_2
+xbuftrimlow trimlow_in 0 0 vdd vdd trimlow sky130_fd_sc_hd__buf_2
+
+* reference start-up, then one interval ahead of the measured ramp so the held nodes start as in lock
+ven en_in 0 pwl(0 0 10n 0 10.1n {vdd})
+vrstb rstb_in 0 pwl(0 0 {tsettle} 0 {tsettle+0.1n} {vdd} {tsettle+180n} {vdd} {tsettle+180.1n} 0
++ {tstart} 0 {tstart+0.1n} {vdd})
+vhold hold_in 0 pwl(0 0 {tsettle+160n} 0 {tsettle+160.1n} {vdd} {tstart} {vdd} {tstart+0.1n} 0
++ {tstart+tramp} 0 {tstart+tramp+0.1n} {vdd})
+vcmp cmp_in 0 pwl(0 0 {tsettle+170n} 0 {tsettle+170.1n} {vdd} {tsettle+180n} {vdd} {tsettle+180.1n} 0
++ {tstart+tramp+10n} 0 {tstart+tramp+10.1n} {vdd} {tstart+tramp+20n} {vdd} {tstart+tramp+20.1n} 0)
+xbufen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbufrstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
+xbufhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xbufcmp cmp_in 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
+
+xtrim vdd vref trimhigh trimlow trimlow trimhigh trimhigh 0 lintock_trim
+xref vref iramp nbias pbias en vdd 0 lintock_ref
+xramp iramp vref vramp vrefs rstb hold vdd 0 lintock_ramp
+xcomp vramp vrefs cmp dec vdd 0 lintock_comp
+
+* logic input on the decision
+xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
+
+.control
+save dec
+let low = 100
+let high = 260
+let step = 0
+while step < 12
+  let middle = (low + high) / 2
+  let seconds = middle * 1e-9
+  alterparam tramp = $&seconds
+  reset
+
+* steps of 0.2 ns give the same interval as 0.05 ns, at a quarter of the time
+  tran 0.2n 985n
+
+* a high decision means the ramp fell below the held reference, so the ramp was too long
+  let decision = v(dec)[length(v(dec)) - 1]
+  if decision > 0.9
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let interval = (low + high) / 2
+echo interval_ns = $&interval
+.endc
+.end

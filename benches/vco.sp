@@ -1,0 +1,55 @@
+lintock vco floor with the reference at the fixed trim code
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddvco vddvco 0 {vdd}
+
+* reference at code 10011
+xtrim vdd vref vdd vss vss vdd vdd vss lintock_trim
+xref vref vdd nbias pbias en vdd vss lintock_ref
+
+* enable
+ven enin 0 pwl 0 0 5n 0 5.2n {vdd}
+xenbuf enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+
+* pump capacitor clamped to ground
+rvctrl vctrl vss 1k
+
+xvco vctrl pbias en clk vddvco vss lintock_vco
+
+* clock pins of the logic
+xload1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xload2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+xload3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+xload4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+xload5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
+xload6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
+xload7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
+xload8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
+xload9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
+xload10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
+xload11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
+xload12 clk vss vdd vss vss vdd vdd q12 sky130_fd_sc_hd__dfrtp_1
+xload13 clk vss vdd vss vss vdd vdd q13 sky130_fd_sc_hd__dfrtp_1
+xload14 clk vss vdd vss vss vdd vdd q14 sky130_fd_sc_hd__dfrtp_1
+xload15 clk vss vdd vss vss vdd vdd q15 sky130_fd_sc_hd__dfrtp_1
+xload16 clk vss vdd vss vss vdd vdd q16 sky130_fd_sc_hd__dfrtp_1
+xload17 clk vss vdd vss vss vdd vdd q17 sky130_fd_sc_hd__dfrtp_1
+xload18 clk vss vdd vss vss vdd vdd q18 sky130_fd_sc_hd__dfrtp_1
+xload19 clk vss vdd vss vss vdd vdd q19 sky130_fd_sc_hd__dfrtp_1
+xload20 clk vss vdd vss vss vdd vdd q20 sky130_fd_sc_hd__dfrtp_1
+cpin clk vss 50f
+
+.save v(clk) i(vddvco)
+.tran 100p 800n
+
+* the reference filter settles in about 300 ns, so ten periods are taken after 400 ns
+.meas tran tstart when v(clk)='vdd/2' rise=1 td=400n
+.meas tran tstop when v(clk)='vdd/2' rise=11 td=400n
+.meas tran tfall when v(clk)='vdd/2' fall=1 td=400n
+.meas tran floor_mhz param='10/(tstop-tstart)/1e6'
+.meas tran duty_pct param='100*((tfall-tstart)*floor_mhz*1e6 - floor((tfall-tstart)*floor_mhz*1e6))'
+.meas tran ivco avg i(vddvco) from=400n to=800n
+.meas tran vco_supply_ua param='-ivco*1e6'
+
+.end
