@@ -3,8 +3,7 @@
 source [file join [file dirname [info script]] .. scripts loop.tcl]
 
 set code $loop::typical_code
-set passives [loop::passives]
-set expected [expr {16.0 / ([loop::resistance $passives $code] * [dict get $passives capacitance])}]
+set expected [expr {16.0 / [loop::balance_interval $code]}]
 set preset [loop::vctrl_for [loop::vco_curve $code {0.15 0.45 0.75}] $expected]
 
 # four intervals to settle from the preset, then eight to average

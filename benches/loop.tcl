@@ -6,10 +6,9 @@ set code $loop::typical_code
 set passives [loop::passives]
 set ohms [loop::resistance $passives $code]
 set farads [dict get $passives capacitance]
-set ideal [expr {16.0 / ($ohms * $farads)}]
 puts [format "kit R %.3f kOhm at code %d, C %.4f pF" [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}]]
 
-set result [loop::lock_at loop $code $ideal 44]
+set result [loop::lock_at loop $code 44]
 set frequency [dict get $result f]
 puts [format "intervals in lock: %d" [dict get $result intervals]]
 puts [format "f_mhz = %.5f" [expr {$frequency / 1e6}]]

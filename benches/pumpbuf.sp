@@ -4,7 +4,7 @@ pump buffer loop gain
 vdd vdd 0 {vdd}
 xtie vss 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 vss vss 0 0
-xtrim vdd vref high low low high high 0 lintock_trim
+xtrim vdd vref high low low high low 0 lintock_trim
 xref vref iramp nbias pbias en vdd 0 lintock_ref
 vramp ramp 0 {vdd}
 rramp ramp iramp 1k

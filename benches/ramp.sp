@@ -1,4 +1,4 @@
-ramp interval at balance, trim code 19
+ramp interval at balance, typical trim code 18
 .param mc_mm_switch=1
 .param tramp=160n
 .param tsettle=500n
@@ -6,7 +6,7 @@ ramp interval at balance, trim code 19
 
 vdd vdd 0 {vdd}
 
-* trim code 10011
+* trim code 10010
 vtrimhigh trimhigh_in 0 {vdd}
 vtrimlow trimlow_in 0 0
 xbuftrimhigh trimhigh_in 0 0 vdd vdd trimhigh sky130_fd_sc_hd__buf_2
@@ -25,7 +25,7 @@ xbufrstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
 xbufhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbufcmp cmp_in 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 
-xtrim vdd vref trimhigh trimlow trimlow trimhigh trimhigh 0 lintock_trim
+xtrim vdd vref trimhigh trimlow trimlow trimhigh trimlow 0 lintock_trim
 xref vref iramp nbias pbias en vdd 0 lintock_ref
 xramp iramp vref vramp vrefs rstb hold vdd 0 lintock_ramp
 xcomp vramp vrefs cmp dec vdd 0 lintock_comp

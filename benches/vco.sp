@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddvco vddvco 0 {vdd}
 
-* reference at code 10011
-xtrim vdd vref vdd vss vss vdd vdd vss lintock_trim
+* reference at the typical code, 10010
+xtrim vdd vref vdd vss vss vdd vss vss lintock_trim
 xref vref vdd nbias pbias en vdd vss lintock_ref
 
 * enable

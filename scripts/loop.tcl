@@ -8,7 +8,7 @@ namespace eval loop {
   variable cosim [file join $root build cosim lintock_ctrl_cosim.so]
   variable periods 20
   # the typical trim code, from the trim bench at tt; the loop bench runs it at every corner
-  variable typical_code 19
+  variable typical_code 18
 }
 
 proc loop::need {name} {
@@ -74,7 +74,7 @@ proc loop::logic_cells {} {
 }
 
 proc loop::clock_pins {} {
-  return [join [list [library] "xclockpins clk vdd vss lintock_clock_pins"] "\n"]
+  return [join [list [library] "xclockload clk vss lintock_clock_load"] "\n"]
 }
 
 # EN through its buffer: a short low pulse at the start clears the logic
@@ -178,7 +178,40 @@ proc loop::resistance {passives code} {
   return $ohms
 }
 
-# the ring's frequency at fixed VCTRL levels, with the reference at the code
+# the ramp interval at balance, from one ramp of a fixed length: the held ramp extended along its slope
+# to the held reference. It sets the VCTRL preset, so that a loop run starts near lock.
+proc loop::balance_interval {code} {
+  set start 500e-9
+  set length 160e-9
+  set hold [expr {$start + $length}]
+  set lines [list [preamble "ramp at balance"] [kit_cells] [trim_pins $code] \
+    "ven en_in 0 pwl(0 0 10n 0 10.05n {vdd})" \
+    "vrstb rstb_in 0 pwl(0 0 $start 0 [expr {$start + 50e-12}] {vdd})" \
+    "vhold hold_in 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 300n 0 300.05n {vdd} $start {vdd} [expr {$start + 50e-12}] 0 $hold 0 [expr {$hold + 50e-12}] {vdd})" \
+    "vcmp cmp_in 0 0" \
+    "xdrive_en en_in vss vss vddtb vddtb en sky130_fd_sc_hd__buf_2" \
+    "xdrive_rstb rstb_in vss vss vddtb vddtb rstb sky130_fd_sc_hd__buf_2" \
+    "xdrive_hold hold_in vss vss vddtb vddtb hold sky130_fd_sc_hd__buf_2" \
+    "xdrive_cmp cmp_in vss vss vddtb vddtb cmp sky130_fd_sc_hd__buf_2" \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
+    "xramp iramp vref vramp vrefs rstb hold vdd vss lintock_ramp" \
+    "xcomp vramp vrefs cmp dec vdd vss lintock_comp" \
+    "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
+    ".save v(vramp) v(vrefs)" ".control" "tran 50p [expr {$hold + 10e-9}] 0 100p" \
+    "meas tran early find v(vramp) at=[expr {$start + 40e-9}]" \
+    "meas tran late find v(vramp) at=[expr {$start + 140e-9}]" \
+    "meas tran held find v(vramp) at=[expr {$hold + 8e-9}]" \
+    "meas tran reference find v(vrefs) at=[expr {$hold + 8e-9}]" \
+    "let slope = (early - late) / 100e-9" \
+    "let balance = $length + (held - reference) / slope" "print slope balance" ".endc"]
+  set output [run balance [join $lines "\n"]]
+  if {[value $output slope] <= 0} { error "the ramp does not fall" }
+  return [value $output balance]
+}
+
+# the ring's frequency at fixed VCTRL levels, with the reference at the code; the bias lines take
+# about 400 ns to settle from enable, and the ring runs fast while they do
 proc loop::vco_curve {code levels} {
   set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
@@ -189,8 +222,8 @@ proc loop::vco_curve {code levels} {
   set index 0
   foreach level $levels {
     incr index
-    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 330n 0 100p" \
-      "meas tran first when v(clk)=0.9 rise=6" "meas tran last when v(clk)=0.9 rise=14" \
+    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 700n 0 100p" \
+      "meas tran first when v(clk)=0.9 rise=1 td=400n" "meas tran last when v(clk)=0.9 rise=9 td=400n" \
       "let f$index = 8 / (last - first)" "print f$index"
   }
   lappend lines ".endc"
@@ -256,7 +289,8 @@ proc loop::locked {table {after_lock 16}} {
 }
 
 # the loop at a code, preset from the ring's curve at an expected frequency, run for a count of intervals
-proc loop::lock_at {name code expected intervals} {
+proc loop::lock_at {name code intervals} {
+  set expected [expr {16.0 / [balance_interval $code]}]
   set curve [vco_curve $code {0.15 0.45 0.75}]
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]

@@ -2,8 +2,8 @@ import sys
 from sch import Sheet
 
 W = 1.41
-UNIT_L = 6.33
-BASE_L = 50.07
+UNIT_L = 5.9
+BASE_L = 47.82
 BASE_PIECES = 5
 
 s = Sheet()

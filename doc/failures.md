@@ -9,3 +9,85 @@ NBIAS. At the reference current the PMOS diode needed a gate-source voltage of 1
 1.81 V (ff), so PBIAS sat 0.07 V to 0.29 V above VSS, the NMOS that fed it fell into triode at ss, and
 the copy delivered only 0.79 of the reference current there. The cause was a weak long-channel PMOS at
 a W/L of 1. The bias units became pfet_01v8_lvt W=8 L=1 and nfet_01v8 W=4 L=1.
+
+## Trim switches leaking at ff
+
+Standard-threshold pfet_01v8 switches of W=250 um leaked enough at ff and 105 C to move the step from
+code 15 to 16 by -52% of a step. The switches became pfet_01v8_hvt of W=200 um, which keep about 19 ohm
+on and little leakage.
+
+## Trim resistance read from the supply current
+
+R taken from the supply current counted the leakage of the gate inverters at ff (about 0.8%). R is read
+from the current into VREF, and the inverters use L=0.5 um.
+
+## Pump switches cut off at ss
+
+Standard-threshold nfet_01v8 steering switches stopped conducting at VCTRL = 0.7 V at ss and -40 C. They
+became nfet_01v8_lvt.
+
+## Pump sink drifting with VCTRL
+
+A plain nfet sink changed its current by about 6% over VCTRL from 0.15 to 0.7 V. The sink became a
+self-cascoded pair whose bottom devices sit at equal drain voltages. A first cascode of W=16 L=1 then
+lost 12% of a down step at VCTRL = 0.15 V through its channel capacitance in triode; W=8 L=1 over
+W=64 L=8 bottom devices fixed it.
+
+## Pump buffer offset at the bottom of its range
+
+With the input pair's well on the tail, the buffer's offset reached 125 mV at VCTRL = 0.15 V at ff.
+The wells went to VDD, whose body effect lifts the tail, and the offset fell to 7 mV. At L=1 the gain
+was 28 dB and moved the up and down steps apart by up to 5%. L=2 in the pair and L=4 in the load gave
+37 dB, and a 0.97 pF compensation capacitor kept the phase margin above 72 degrees.
+
+## Comparator offset
+
+A 4 um2 lvt pair with a strong tail gave 7.7 mV of offset sigma, from the lvt threshold mismatch of
+10.89 mV um and the latch. A 36 um2 pair, a weak tail of W=0.5 um and wider latch devices gave 2.13 mV.
+The larger pair loads the ramp node, which is the ramp-node parasitic entry below.
+
+## Ramp-node parasitic of 3% of C
+
+The depletion capacitance of the comparator's input device, with its tail floating during reset, adds
+2.7% (ss) to 4.5% (ff) to the 2 pF ramp capacitor, against a budget of 1%. The ramp interval at balance
+is 3% longer than R·C, and the loop residual of ff against tt grows by about 0.9%. It is not fixed yet:
+a smaller pair trades it against offset.
+
+## Reference sample not settling at ss
+
+With nfet_01v8 sample switches, VREFS sat 100 mV above VREF at ss and -40 C, and its charge raised the
+ramp current by 7% at the start of every ramp. The switch, at 0.71 V with a 1.62 V gate, was nearly off.
+The ramp's switches became nfet_01v8_lvt of W=2 um.
+
+## Precharge short at ss
+
+A reset pfet of W=4 um left the ramp 1.6 mV short of VDD after 20 ns at ss. W=5 um leaves 0.21 mV.
+
+## VCO curve flat at the top
+
+With pfet_01v8 diodes in the summing mirrors (about 1.36 V of gate drive at 18 uA) the transconductor
+fell into triode, and the ring stopped between 113 and 119 MHz at tt. lvt diodes and mirrors and a wider
+transconductor restored the range to 174 MHz.
+
+## Ring too fast and floor spread too wide
+
+The first ring gave a 120 MHz floor at tt, from too much starving current. Each stage now starves at a
+quarter of the summed current. The floor then spread from 42 (ss) to 83 MHz (ff); a floor current of
+0.9 of I_B and a 14 um degeneration resistor brought it to 34 to 56 MHz.
+
+## Whole loop slowed by its clock load
+
+Twenty-two transistor-level flip-flops as the load on CLK took 87% of the CPU time of a whole-loop run
+(178 s against 23 s for 1 us). The whole-loop benches load CLK with the Liberty pin capacitance of those
+clock pins, and the vco bench keeps the flip-flops.
+
+## VCO curve read during bias settling
+
+The preset for the whole loop read the ring's frequency in the first 80 ns after enable, while the bias
+lines were still settling, and found twice the true frequency. The curve is read after 400 ns.
+
+## Typical code off centre
+
+At code 19 the loop locked at 96.94 MHz at tt, because the ramp interval at balance is 3% longer than
+the kit's R·C. The trim array was scaled (unit 5.9 um, base pieces 47.82 um) so that the typical code
+18 lands near 100 MHz, with the slow and fast corners near codes 28 and 3.
