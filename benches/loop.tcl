@@ -8,7 +8,7 @@ set ohms [loop::resistance $passives $code]
 set farads [dict get $passives capacitance]
 puts [format "kit R %.3f kOhm at code %d, C %.4f pF" [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}]]
 
-set result [loop::lock_at loop $code 44]
+set result [loop::lock_at loop $code 56]
 set frequency [dict get $result f]
 puts [format "intervals in lock: %d" [dict get $result intervals]]
 puts [format "f_mhz = %.5f" [expr {$frequency / 1e6}]]

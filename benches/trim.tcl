@@ -8,7 +8,7 @@ set first $loop::typical_code
 set passives [loop::passives]
 set ohms_first [loop::resistance $passives $first]
 
-set measured [dict get [loop::lock_at typical $first 36] f]
+set measured [dict get [loop::lock_at typical $first 48] f]
 puts [format "typical code %d locks at %.4f MHz" $first [expr {$measured / 1e6}]]
 
 # predicted frequency of every code, and the fractional code that meets the target
@@ -29,6 +29,6 @@ if {$fractional eq {}} {
 set chosen [wave::pick_code $pairs $target]
 puts [format "code %d chosen, %.3f MHz predicted" $chosen [expr {[dict get $pairs $chosen] / 1e6}]]
 
-set result [loop::lock_at trimmed $chosen 36]
+set result [loop::lock_at trimmed $chosen 48]
 puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
 puts [format "code = %.3f" $fractional]

@@ -29,7 +29,8 @@ First review
      - EN low stops the clock, so a synchronous reset would leave LOCK high through a disable.
      - high
      - Every register is cleared asynchronously by EN low, and the release passes two flip-flops on CLK.
-     - startup bench re-enables mid-interval; the logic bench and the Icarus reset test (not built yet).
+     - startup bench re-enables mid-interval; the Icarus reset test (logic bench, logic_reset row) holds
+       CLK still through power-up and a disable mid-interval.
    * - 3
      - LOCK falling after four equal decisions trips on decision noise in lock.
      - medium
@@ -86,7 +87,8 @@ Second review
        VCO top that the budget asked for.
      - high
      - The VCO top at ss is at least 120 MHz at VCTRL = 0.9 V.
-     - a whole-loop run of the trimmed slow and fast dies at the extremes (listed in signoff/pending).
+     - extreme bench: the dies trimmed at ss and ff run at their corners' supply and temperature
+       (trimmed_die_locks, trimmed_die_vctrl). The slow die does not raise LOCK yet (listed).
    * - 2
      - No bench puts the extracted core in the loop, so trimmed frequency and loop residual can pass
        on schematics.

@@ -289,10 +289,20 @@ proc loop::locked {table {after_lock 16}} {
 }
 
 # the loop at a code, preset from the ring's curve at an expected frequency, run for a count of intervals
-proc loop::lock_at {name code intervals} {
+proc loop::whole_at {name code intervals} {
   set expected [expr {16.0 / [balance_interval $code]}]
   set curve [vco_curve $code {0.15 0.45 0.75}]
+
+  # one more point at the first estimate, and the estimate again within the narrower bracket
+  set first [vctrl_for $curve $expected]
+  set points [dict merge $curve [vco_curve $code [list $first]]]
+  set curve {}
+  foreach level [lsort -real [dict keys $points]] { lappend curve $level [dict get $points $level] }
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
-  return [locked [whole $name $code $preset $intervals $expected]]
+  return [whole $name $code $preset $intervals $expected]
+}
+
+proc loop::lock_at {name code intervals} {
+  return [locked [whole_at $name $code $intervals]]
 }

@@ -87,6 +87,7 @@ Two commands, from the project's root:
 | xschem | netlists the leaf cells |
 | Yosys | maps the logic to sky130_fd_sc_hd |
 | Verilator | compiles the logic for d_cosim (through ngspice's vlnggen script) |
+| Icarus Verilog | the logic's reset test |
 | Tcl with tcllib | benches, measurement and build scripts |
 | SKY130 (sky130A) under PDK_ROOT | device models and standard cells |
 
@@ -94,9 +95,9 @@ Two commands, from the project's root:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics |
+| xschem/ | leaf cells as xschem schematics, typed out by the Python scripts in xschem/gen (`make schematics`) |
 | spice/ | lintock_core and lintock, hand-written SPICE above the leaf cells |
-| rtl/ | lintock_ctrl and its d_cosim wrapper |
+| rtl/ | lintock_ctrl, its d_cosim wrapper and its reset testbench |
 | flow/ | Yosys mapping of the logic, and the script that writes it as SPICE |
 | benches/ | one bench per figure: plain decks and Tcl command benches |
 | scripts/ | the Tcl that the command benches share: waveform measurement and the whole-loop decks |

@@ -91,3 +91,23 @@ lines were still settling, and found twice the true frequency. The curve is read
 At code 19 the loop locked at 96.94 MHz at tt, because the ramp interval at balance is 3% longer than
 the kit's R·C. The trim array was scaled (unit 5.9 um, base pieces 47.82 um) so that the typical code
 18 lands near 100 MHz, with the slow and fast corners near codes 28 and 3.
+
+## Pump sink slow after a cold start
+
+In whole-loop runs that start with every node at 0 V, the pump did not move VCTRL for the first 2 us
+(about ten intervals at ss). The gate of the sink's bottom devices (W=64 um, L=8 um, about 5 pF) charges
+from the 1 uA replica current. From enable in use this is a small share of the lock time, so the circuit
+was kept, and the whole-loop benches run 56 intervals.
+
+## Preset off by 0.8%
+
+Linear interpolation over three points of the VCO curve put the preset 0.8% from the target at ss, which
+cost 17 intervals. The preset now takes a fourth point at the first estimate and interpolates again.
+
+## Slow die at its extreme does not raise LOCK
+
+The slow die trimmed to code 28 and run at 1.62 V and -40 C settles near 102.3 MHz with VCTRL at 0.46 V,
+but the frequency turns only after about eight equal decisions, a limit cycle of 0.33% peak to peak
+where the loop at code 18 alternates every interval. LOCK needs eight alternating decisions, so it
+stays low. A memory of the previous decision at the comparator inputs (its input pair's charge with the
+tail floating during reset) is suspected and not yet shown. Not fixed; the row is open.
