@@ -88,7 +88,8 @@ Second review
      - high
      - The VCO top at ss is at least 120 MHz at VCTRL = 0.9 V.
      - extreme bench: the dies trimmed at ss and ff run at their corners' supply and temperature
-       (trimmed_die_locks, trimmed_die_vctrl). The slow die does not raise LOCK yet (listed).
+       (trimmed_die_locks, trimmed_die_vctrl). The run found a comparator too slow at 1.62 V and -40 C,
+       since fixed.
    * - 2
      - No bench puts the extracted core in the loop, so trimmed frequency and loop residual can pass
        on schematics.

@@ -14,8 +14,8 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mtail L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak tail keeps the pair near weak inversion} 340 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mtail L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {resolves 0.1 mV within 6.4 ns at ss, 1.62 V and -40 C; 0.5 um took over a period} 340 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}

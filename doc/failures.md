@@ -44,6 +44,7 @@ was 28 dB and moved the up and down steps apart by up to 5%. L=2 in the pair and
 
 A 4 um2 lvt pair with a strong tail gave 7.7 mV of offset sigma, from the lvt threshold mismatch of
 10.89 mV um and the latch. A 36 um2 pair, a weak tail of W=0.5 um and wider latch devices gave 2.13 mV.
+The tail was later widened to W=2 um for speed (see the slow die below).
 The larger pair loads the ramp node, which is the ramp-node parasitic entry below.
 
 ## Ramp-node parasitic of 3% of C
@@ -106,8 +107,8 @@ cost 17 intervals. The preset now takes a fourth point at the first estimate and
 
 ## Slow die at its extreme does not raise LOCK
 
-The slow die trimmed to code 28 and run at 1.62 V and -40 C settles near 102.3 MHz with VCTRL at 0.46 V,
-but the frequency turns only after about eight equal decisions, a limit cycle of 0.33% peak to peak
-where the loop at code 18 alternates every interval. LOCK needs eight alternating decisions, so it
-stays low. A memory of the previous decision at the comparator inputs (its input pair's charge with the
-tail floating during reset) is suspected and not yet shown. Not fixed; the row is open.
+The slow die trimmed to code 28 and run at 1.62 V and -40 C settled near 102.3 MHz, but the frequency
+turned only after about eight equal decisions, a limit cycle of 0.33% peak to peak, so LOCK stayed low.
+With its tail device at W=0.5 um the comparator needed 9.2 ns to resolve 1 mV there and did not resolve
+0.1 mV within the 9.8 ns compare period, so the output latch kept the previous decision. The tail became
+W=2 um, which resolves 0.1 mV in 6.4 ns at that corner, and the die locks.
