@@ -47,7 +47,7 @@ test: all
 
 # one whole-loop run at typical, printing the locked frequency
 loop: all
-	signoff sim signoff/lintock.toml loop --corner tt
+	signoff sim signoff/lintock.toml loop --corner tt --at vdd=1.8 --at temp=27
 
 clean:
 	rm -rf build

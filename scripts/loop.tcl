@@ -279,10 +279,13 @@ proc loop::locked {table {after_lock 16}} {
       if {$start >= $since} { lappend whole $frequency }
     }
     set whole [lrange $whole 0 [expr {$after_lock - 1}]]
-  } else {
+  }
+
+  # with no LOCK, or LOCK in the last interval of the run, the figures come from the run's last intervals
+  if {!$locked || [llength $whole] < 2} {
     set whole [lrange $frequencies end-[expr {$after_lock - 1}] end]
   }
-  if {[llength $whole] < 2} { error "fewer than two whole intervals in lock" }
+  if {[llength $whole] < 2} { error "fewer than two whole intervals in the run" }
   set mean [expr {[tcl::mathop::+ {*}$whole] / double([llength $whole])}]
   return [dict create locked $locked f $mean spread [wave::spread_pct $whole] intervals [llength $whole] \
     all $frequencies]

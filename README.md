@@ -43,31 +43,36 @@ up or down, and the pump capacitor voltage VCTRL steers a current-starved ring. 
 
 ## Results
 
-All figures below are from the transistor-level schematics (no layout is drawn yet), from the
-`signoff run` of 2026-12-24 on this machine, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+All figures below come from the transistor-level schematics (no layout is drawn yet), from the
+`signoff run` in CI on a clean clone on 2026-12-24, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C,
 resistor and capacitor high) and ff (1.98 V, 105 C, low). Trim runs are at 1.8 V and 27 C at each
-process corner. The loop benches run the typical trim code 18 at every corner.
+process corner. The loop benches run the typical trim code 18 at every corner, and the extreme bench runs
+the code that trim picked for the slow and fast dies at their own corner.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| trimmed_frequency (MHz), code | 99 to 101 | 99.67, code 18.15 | 99.79, code 28.25 | 99.35, code 3.02 | schematic |
-| clock_typical (MHz) | 99 to 101 | 99.67 | | | schematic |
-| frc = f·R·C/16 | residual within 1.5% of tt | 0.9609 | 0.9613 (+0.04%) | 0.9579 (-0.32%) | schematic |
-| dither, spread_pct (%) | at most 0.4 | 0.084 | 0.075 | 0.142 | schematic |
-| lock_flag | 1 | 1 | 1 | 1 | schematic |
-| vco_floor (MHz) | 30 to 80 | 56.2 | 43.9 | 63.4 | schematic |
-| ramp_mismatch, sigma/mean over 50 samples | at most 1.667% | 0.61% (mean 159.9 ns) | | | schematic |
-| supply_current (mA) | at most 0.8 | 0.195 | | | schematic |
-| startup, first_up_us | at most 2 | 0.43 | 0.58 | 0.36 | schematic |
-| pump_buffer_stability (deg) | at least 60 | 77.5 | 79.0 | 75.3 | schematic |
-| stretch: f over supply and temperature at tt (MHz) | 97 to 103 | 95.4 to 102.4 | | | schematic |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| trimmed_frequency (MHz), fractional code | 99 to 101 | 99.66, 18.16 | 99.77, 28.24 | 99.32, 3.18 |
+| clock_typical (MHz) | 99 to 101 | 99.66 | | |
+| frc = f·R·C/16 | within 1.5% of tt | 0.96085 | 0.96115 (+0.03%) | 0.95779 (-0.32%) |
+| dither, spread_pct (%) | at most 0.4 | 0.086 | 0.085 | 0.130 |
+| lock_flag | 1 | 1 | 1 | 1 |
+| vco_floor (MHz) | 30 to 80 | 56.2 | 43.9 | 63.4 |
+| ramp_mismatch, sigma/mean of 50 samples | at most 1.667% | 0.69% (mean 159.9 ns) | | |
+| supply_current (mA) | at most 0.8 | 0.196 | | |
+| startup, first_up_us | at most 2 | 0.43 | 0.58 | 0.36 |
+| pump_buffer_stability (deg) | at least 60 | 77.5 | 79.0 | 75.3 |
+| logic_reset, unknown outputs | 0 | 0 | | |
+| trimmed die at its corner: f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | | 102.27, 0.459, 1 | 95.15, 0.479, 1 |
+| stretch: f over supply and temperature at tt (MHz) | 97 to 103 | 95.42 to 102.42 | | |
 
 The loop residual is the frequency times the PDK's R·C (the res_high_po bodies in the path at the code
 and the cap_mim_m3_1 devices on the ramp node, each simulated alone at the corner) over 16. It sits near
-0.96 because the ramp interval at balance is about 3% longer than R·C, mostly from the comparator's
-input capacitance on the ramp node, and it moves by less than 0.4% between corners. The stretch row
-misses at 105 C (95.4 MHz), where the resistor's temperature coefficient is not compensated. Rows for the
-model, the logic bench, the flow and the layout are open and listed in signoff/pending.
+0.96 because the ramp interval at balance is about 4% longer than R·C, mostly from the comparator's
+input capacitance on the ramp node, and it moves by less than 0.4% between corners. The trimmed fast die
+runs at 95.15 MHz at 105 C, and the stretch row misses at 105 C (95.4 MHz), because the resistor's
+temperature coefficient is not compensated. A die between the corners can sit up to half a trim step,
+1.1% to 1.5%, from 100 MHz. EN must be held low until VDD has reached 1.62 V. Rows for the model, the
+logic's self-checking bench, the flow and the layout are open and listed in signoff/pending.
 
 ## Use
 
@@ -108,14 +113,16 @@ Two commands, from the project's root:
 ## Bench run times
 
 Wall time of one run of each bench in the `signoff run` of 2026-12-24, with all eight cores busy and
-one ngspice thread per run. A whole `signoff run` took 23 minutes on 8 cores.
+one ngspice thread per run. The whole `signoff run` took 23 minutes on 8 cores, and `.ci/run` 25 minutes.
 
 | Bench | Kind | Runs | Time of one run |
 |---|---|---|---|
-| loop | Tcl command: passives, ramp at balance, VCO curve, 44 intervals of the whole loop | tt, ss, ff and four supply and temperature points at tt | 2.5 to 4.5 min |
-| trim | Tcl command: two whole-loop runs | tt, ss, ff at 1.8 V and 27 C | 6 to 6.5 min |
-| idd | Tcl command: 14 intervals with the logic as transistor-level kit cells | tt | 15 min (the longest) |
-| vco | deck | tt, ss, ff | 1.5 to 3 min |
+| loop | Tcl command: passives, ramp at balance, VCO curve, 56 intervals of the whole loop | tt, ss, ff and four supply and temperature points at tt | 3.7 to 4.4 min |
+| trim | Tcl command: two whole-loop runs of 48 intervals | tt, ss, ff at 1.8 V and 27 C | 6.5 to 7 min |
+| extreme | Tcl command: one whole-loop run of 56 intervals at the trimmed code | ss, ff | 4 to 4.3 min |
+| logic | Icarus reset test | once | 1 s |
+| idd | Tcl command: 14 intervals with the logic as transistor-level kit cells | tt | 15.7 min (the longest) |
+| vco | deck | tt, ss, ff | 1.5 to 1.8 min |
 | ramp | deck, 12-step bisection | 50 mismatch samples at tt | 27 s |
 | startup | deck, 2.2 us from discharge | tt, ss, ff | 20 s |
 | pumpbuf | deck, AC | tt, ss, ff | 1 s |
