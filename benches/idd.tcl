@@ -3,11 +3,9 @@
 source [file join [file dirname [info script]] .. scripts loop.tcl]
 
 set code $loop::typical_code
-set expected [expr {16.0 / [loop::balance_interval $code]}]
-set preset [loop::vctrl_for [loop::vco_curve $code {0.15 0.45 0.75}] $expected]
 
 # four intervals to settle from the preset, then eight to average
-set table [loop::whole idd $code $preset 14 $expected logic_cells {i(vdd)}]
+set table [loop::whole_at idd $code 14 logic_cells {i(vdd)}]
 set starts [wave::crossings [dict get $table time] [dict get $table v(rstb)] 0.9 rise]
 if {[llength $starts] < 13} { error "only [llength $starts] intervals started" }
 set from [lindex $starts 4]

@@ -291,8 +291,9 @@ proc loop::locked {table {after_lock 16}} {
     all $frequencies]
 }
 
-# the loop at a code, preset from the ring's curve at an expected frequency, run for a count of intervals
-proc loop::whole_at {name code intervals} {
+# the loop at a code for a count of intervals, preset from the ring's curve at the frequency that the
+# ramp interval at balance gives
+proc loop::whole_at {name code intervals {logic logic} {saved {}}} {
   set expected [expr {16.0 / [balance_interval $code]}]
   set curve [vco_curve $code {0.15 0.45 0.75}]
 
@@ -303,7 +304,7 @@ proc loop::whole_at {name code intervals} {
   foreach level [lsort -real [dict keys $points]] { lappend curve $level [dict get $points $level] }
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
-  return [whole $name $code $preset $intervals $expected]
+  return [whole $name $code $preset $intervals $expected $logic $saved]
 }
 
 proc loop::lock_at {name code intervals} {
