@@ -4,8 +4,10 @@ CELLS := lintock_trim lintock_ref lintock_ramp lintock_comp lintock_pump lintock
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/lintock_ctrl.sv
 COSIM := build/cosim/lintock_ctrl_cosim.so
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
-.PHONY: all netlist schematics cosim synth test loop clean
+.PHONY: all netlist schematics layout cosim synth test loop clean
 all: netlist cosim synth
 
 netlist: $(NETLISTS)
@@ -24,6 +26,14 @@ schematics:
 	cd xschem/gen && python3 trim.py ../lintock_trim.sch && python3 ref.py ../lintock_ref.sch \
 	  && python3 pump.py ../lintock_pump.sch && python3 pumpbuf.py ../lintock_pumpbuf.sch \
 	  && python3 ramp_comp.py .. && python3 vco.py sch=../lintock_vco.sch
+
+# layout: one Magic script per drawn cell, run in build/layout, where the kit's device cells land too
+layout: $(DRAWN:%=build/layout/%.mag)
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -rcfile $(MAGICRC) -dnull -noconsole $(abspath $<) < /dev/null > $*.log 2>&1
+	@grep -q '^<< end >>' $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # the logic inside ngspice, through d_cosim
 cosim: $(COSIM)
