@@ -4,131 +4,217 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=UP}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=DN}
-C {iopin.sym} -400 -360 0 0 {name=p3 lab=VCTRL}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=NBIAS}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=PBIAS}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=EN}
-C {iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
-T {pump_length (um) sets the pump current near I_B / (4 pump_length): 3.75 gives a step near 0.07% of f} -1400 -360 0 0 0.3 0.3 {}
-C {code_shown.sym} 0 0 0 0 {name=s1 only_toplevel=false value=".param pump_length=3.75"}
-T {up source and its replica for the sink} -1400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=Mup L=pump_length W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l1 lab=nup}
-C {lab_pin.sym} 220 -30 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=l3 lab=PBIAS}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mreplica L=pump_length W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l5 lab=ndiode}
-C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=PBIAS}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msinkdiode L=8 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=nshift}
-C {lab_pin.sym} 620 30 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=ndiode}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {self-cascoded sink, both halves at the same drain voltage, so it works down to VCTRL = 0.15 V} -1400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mshift L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=ndiode}
-C {lab_pin.sym} 820 30 0 0 {name=l14 lab=nshift}
-C {lab_pin.sym} 780 0 0 0 {name=l15 lab=ndiode}
-C {lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Msink L=8 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=nsink}
-C {lab_pin.sym} 1020 30 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 980 0 0 0 {name=l19 lab=ndiode}
-C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Msinkcascode L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=ndn}
-C {lab_pin.sym} 1220 30 0 0 {name=l22 lab=nsink}
-C {lab_pin.sym} 1180 0 0 0 {name=l23 lab=ndiode}
-C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=VSS}
-T {steering switches} -1400 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=Mupctrl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l25 lab=VCTRL}
-C {lab_pin.sym} 1420 30 0 0 {name=l26 lab=nup}
-C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=UP}
-C {lab_pin.sym} 1420 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mupdump L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l29 lab=dump}
-C {lab_pin.sym} 1620 30 0 0 {name=l30 lab=nup}
-C {lab_pin.sym} 1580 0 0 0 {name=l31 lab=upb}
-C {lab_pin.sym} 1620 0 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=Mdnctrl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l33 lab=VCTRL}
-C {lab_pin.sym} 1820 30 0 0 {name=l34 lab=ndn}
-C {lab_pin.sym} 1780 0 0 0 {name=l35 lab=DN}
-C {lab_pin.sym} 1820 0 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=Mdndump L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l37 lab=dump}
-C {lab_pin.sym} 2020 30 0 0 {name=l38 lab=ndn}
-C {lab_pin.sym} 1980 0 0 0 {name=l39 lab=dnb}
-C {lab_pin.sym} 2020 0 0 0 {name=l40 lab=VSS}
-T {complements} -1400 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Minvp_upb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 0 {name=l41 lab=upb}
-C {lab_pin.sym} 2220 -30 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 2180 0 0 0 {name=l43 lab=UP}
-C {lab_pin.sym} 2220 0 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Minvn_upb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l45 lab=upb}
-C {lab_pin.sym} 20 230 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} -20 200 0 0 {name=l47 lab=UP}
-C {lab_pin.sym} 20 200 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=Minvp_dnb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l49 lab=dnb}
-C {lab_pin.sym} 220 170 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 180 200 0 0 {name=l51 lab=DN}
-C {lab_pin.sym} 220 200 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Minvn_dnb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l53 lab=dnb}
-C {lab_pin.sym} 420 230 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 380 200 0 0 {name=l55 lab=DN}
-C {lab_pin.sym} 420 200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=Minvp_enb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l57 lab=enb}
-C {lab_pin.sym} 620 170 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 580 200 0 0 {name=l59 lab=EN}
-C {lab_pin.sym} 620 200 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=Minvn_enb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l61 lab=enb}
-C {lab_pin.sym} 820 230 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 780 200 0 0 {name=l63 lab=EN}
-C {lab_pin.sym} 820 200 0 0 {name=l64 lab=VSS}
-T {dump follower} -1400 -160 0 0 0.3 0.3 {}
-C {lintock_pumpbuf.sym} 1000 200 0 0 {name=Xbuffer}
-C {lab_pin.sym} 920 180 0 0 {name=l65 lab=VCTRL}
-C {lab_pin.sym} 920 220 0 0 {name=l66 lab=dump}
-C {lab_pin.sym} 1080 200 0 0 {name=l67 lab=dump}
-C {lab_pin.sym} 920 240 0 0 {name=l68 lab=NBIAS}
-C {lab_pin.sym} 920 160 0 0 {name=l69 lab=EN}
-C {lab_pin.sym} 1000 140 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 1000 260 0 0 {name=l71 lab=VSS}
-T {long L on the clamp keeps its leakage off Cp at 105 C} -1400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mclamp L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l72 lab=VCTRL}
-C {lab_pin.sym} 1220 230 0 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 1180 200 0 0 {name=l74 lab=enb}
-C {lab_pin.sym} 1220 200 0 0 {name=l75 lab=VSS}
-T {Cp, four 5 pF plates} -1400 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=Cpump0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l76 lab=VCTRL}
-C {lab_pin.sym} 1400 230 0 0 {name=l77 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=Cpump1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l78 lab=VCTRL}
-C {lab_pin.sym} 1600 230 0 0 {name=l79 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=Cpump2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 0 {name=l80 lab=VCTRL}
-C {lab_pin.sym} 1800 230 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=Cpump3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 0 {name=l82 lab=VCTRL}
-C {lab_pin.sym} 2000 230 0 0 {name=l83 lab=VSS}
-C {capa.sym} 2200 200 0 0 {name=cw_VCTRL m=1 value=20f}
-C {lab_pin.sym} 2200 170 0 0 {name=l84 lab=VCTRL}
-C {lab_pin.sym} 2200 230 0 0 {name=l85 lab=VSS}
-C {capa.sym} 0 400 0 0 {name=cw_dump m=1 value=10f}
-C {lab_pin.sym} 0 370 0 0 {name=l86 lab=dump}
-C {lab_pin.sym} 0 430 0 0 {name=l87 lab=VSS}
+T {up source and its replica, L=3.75 for a current
+near I_B/15 and a step near 0.07% of f} -140 -900 0 0 0.25 0.25 {}
+T {self-cascoded sink, bottom devices at equal drain voltages,
+flat from VCTRL = 0.15 V to 0.7 V. W=8 L=1 cascodes, since
+W=16 lost 12% of a down step at 0.15 V in triode} -460 60 0 0 0.25 0.25 {}
+T {lvt steering switches still conduct
+at VCTRL = 0.7 V at ss and -40 C} 360 -720 0 0 0.25 0.25 {}
+T {complements} -300 -800 0 0 0.25 0.25 {}
+T {dump follower holds dump at VCTRL} 500 -360 0 0 0.25 0.25 {}
+T {Cp, four 5 pF plates} 820 -660 0 0 0.25 0.25 {}
+T {estimated wire loads} 1380 -660 0 0 0.25 0.25 {}
+T {long L on the clamp keeps its
+leakage off Cp at 105 C} 1580 -120 0 0 0.25 0.25 {}
+N -700 -820 -500 -820 {}
+N -500 -820 200 -820 {}
+N -500 -820 -500 -780 {}
+N 200 -820 200 -780 {}
+N -500 -750 -530 -750 {}
+N 200 -750 230 -750 {}
+N -460 -750 -400 -750 {}
+N -400 -750 160 -750 {}
+N -700 -700 -400 -700 {}
+N -400 -700 -400 -750 {}
+N -500 -720 -500 -220 {}
+N -500 -220 -500 -180 {}
+N -500 -220 -420 -220 {}
+N -420 -220 -420 -150 {}
+N -500 -150 -530 -150 {}
+N -500 -50 -530 -50 {}
+N -500 -120 -500 -80 {}
+N -500 -20 -500 20 {}
+N -460 -150 -420 -150 {}
+N -420 -150 160 -150 {}
+N -460 -50 -420 -50 {}
+N -420 -50 160 -50 {}
+N -420 -150 -420 -50 {}
+N 200 -720 200 -680 {}
+N 100 -680 200 -680 {}
+N 200 -680 300 -680 {}
+N 100 -680 100 -650 {}
+N 300 -680 300 -650 {}
+N 100 -620 130 -620 {}
+N 300 -620 330 -620 {}
+N 100 -280 130 -280 {}
+N 300 -280 330 -280 {}
+N 100 -590 100 -460 {}
+N 100 -460 100 -310 {}
+N 300 -590 300 -580 {}
+N 300 -580 300 -310 {}
+N 100 -250 100 -220 {}
+N 100 -220 200 -220 {}
+N 200 -220 300 -220 {}
+N 300 -250 300 -220 {}
+N 200 -220 200 -180 {}
+N 200 -150 230 -150 {}
+N 200 -120 200 -80 {}
+N 200 -50 230 -50 {}
+N 200 -20 200 20 {}
+N -700 20 -500 20 {}
+N -500 20 200 20 {}
+N 200 20 800 20 {}
+N 800 20 960 20 {}
+N 960 20 1120 20 {}
+N 1120 20 1280 20 {}
+N 1280 20 1440 20 {}
+N 1440 20 1640 20 {}
+N 1640 20 1800 20 {}
+N -230 -700 -230 -720 {}
+N -230 -670 -200 -670 {}
+N -230 -540 -230 -520 {}
+N -230 -570 -200 -570 {}
+N -230 -640 -230 -620 {}
+N -230 -620 -230 -600 {}
+N -230 -620 60 -620 {}
+N -270 -670 -290 -670 {}
+N -290 -670 -290 -620 {}
+N -290 -620 -290 -570 {}
+N -290 -570 -270 -570 {}
+N -700 -620 -330 -620 {}
+N -330 -620 -290 -620 {}
+N -330 -620 -330 -500 {}
+N -330 -500 240 -500 {}
+N 240 -500 240 -620 {}
+N 240 -620 260 -620 {}
+N -230 -360 -230 -380 {}
+N -230 -330 -200 -330 {}
+N -230 -200 -230 -180 {}
+N -230 -230 -200 -230 {}
+N -230 -300 -230 -280 {}
+N -230 -280 -230 -260 {}
+N -230 -280 60 -280 {}
+N -270 -330 -290 -330 {}
+N -290 -330 -290 -280 {}
+N -290 -280 -290 -230 {}
+N -290 -230 -270 -230 {}
+N -700 -280 -330 -280 {}
+N -330 -280 -290 -280 {}
+N -330 -280 -330 -420 {}
+N -330 -420 240 -420 {}
+N 240 -420 240 -280 {}
+N 240 -280 260 -280 {}
+N 100 -460 380 -460 {}
+N 380 -460 460 -460 {}
+N 460 -460 520 -460 {}
+N 680 -480 720 -480 {}
+N 720 -480 720 -380 {}
+N 720 -380 460 -380 {}
+N 460 -380 460 -460 {}
+N 380 -460 380 -430 {}
+N 380 -370 380 -350 {}
+N 300 -580 420 -580 {}
+N 420 -580 420 -500 {}
+N 420 -500 520 -500 {}
+N 420 -580 800 -580 {}
+N 800 -580 960 -580 {}
+N 960 -580 1120 -580 {}
+N 1120 -580 1280 -580 {}
+N 1280 -580 1440 -580 {}
+N 1440 -580 1800 -580 {}
+N 1800 -580 1900 -580 {}
+N 800 -580 800 -550 {}
+N 960 -580 960 -550 {}
+N 1120 -580 1120 -550 {}
+N 1280 -580 1280 -550 {}
+N 1440 -580 1440 -550 {}
+N 800 -490 800 20 {}
+N 960 -490 960 20 {}
+N 1120 -490 1120 20 {}
+N 1280 -490 1280 20 {}
+N 1440 -490 1440 20 {}
+N 1640 -330 1640 -350 {}
+N 1640 -300 1670 -300 {}
+N 1640 -200 1670 -200 {}
+N 1640 -270 1640 -250 {}
+N 1640 -250 1640 -230 {}
+N 1640 -250 1760 -250 {}
+N 1600 -300 1580 -300 {}
+N 1580 -300 1580 -250 {}
+N 1580 -250 1580 -200 {}
+N 1580 -200 1600 -200 {}
+N 1540 -250 1580 -250 {}
+N 1640 -170 1640 20 {}
+N 1800 -280 1800 -580 {}
+N 1800 -220 1800 20 {}
+N 1800 -250 1830 -250 {}
+C {ipin.sym} -700 -700 0 0 {name=p5 lab=PBIAS}
+C {ipin.sym} -700 -620 0 0 {name=p1 lab=UP}
+C {ipin.sym} -700 -280 0 0 {name=p2 lab=DN}
+C {ipin.sym} -700 -120 0 0 {name=p6 lab=EN}
+C {ipin.sym} -700 -80 0 0 {name=p4 lab=NBIAS}
+C {opin.sym} 1900 -580 0 0 {name=p3 lab=VCTRL}
+C {iopin.sym} -700 -820 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -700 20 0 1 {name=p8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -750 0 1 {name=Mreplica L=3.75 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -530 -750 0 0 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -750 0 0 {name=Mup L=3.75 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 230 -750 0 1 {name=l2 lab=VDD}
+C {lab_wire.sym} -460 -220 0 0 {name=l3 lab=ndiode}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -150 0 1 {name=Mshift L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -530 -150 0 0 {name=l4 lab=VSS}
+C {lab_wire.sym} -500 -100 0 0 {name=l5 lab=nshift}
+C {sky130_fd_pr/nfet_01v8.sym} -480 -50 0 1 {name=Msinkdiode L=8 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -530 -50 0 0 {name=l6 lab=VSS}
+C {lab_wire.sym} 150 -680 0 0 {name=l7 lab=nup}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -620 2 1 {name=Mupdump L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 130 -620 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -620 2 1 {name=Mupctrl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 330 -620 0 1 {name=l9 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -280 0 0 {name=Mdndump L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 130 -280 0 1 {name=l10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -280 0 0 {name=Mdnctrl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 330 -280 0 1 {name=l11 lab=VSS}
+C {lab_wire.sym} 160 -460 0 0 {name=l12 lab=dump}
+C {lab_wire.sym} 150 -220 0 0 {name=l13 lab=ndn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -150 0 0 {name=Msinkcascode L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 230 -150 0 1 {name=l14 lab=VSS}
+C {lab_wire.sym} 200 -100 0 0 {name=l15 lab=nsink}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -50 0 0 {name=Msink L=8 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 230 -50 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -670 0 0 {name=Minvp_upb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -720 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -200 -670 0 1 {name=l18 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -570 0 0 {name=Minvn_upb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -520 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} -200 -570 0 1 {name=l20 lab=VSS}
+C {lab_wire.sym} -100 -620 0 0 {name=l21 lab=upb}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -330 0 0 {name=Minvp_dnb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -380 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} -200 -330 0 1 {name=l23 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -230 0 0 {name=Minvn_dnb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -180 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} -200 -230 0 1 {name=l25 lab=VSS}
+C {lab_wire.sym} -100 -280 0 0 {name=l26 lab=dnb}
+C {lintock_pumpbuf.sym} 600 -480 0 0 {name=Xbuffer}
+C {lab_pin.sym} 580 -540 0 0 {name=l27 lab=EN}
+C {lab_pin.sym} 620 -540 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 580 -420 0 0 {name=l29 lab=NBIAS}
+C {lab_pin.sym} 620 -420 0 1 {name=l30 lab=VSS}
+C {capa.sym} 380 -400 0 0 {name=cw_dump m=1 value=10f}
+C {lab_pin.sym} 380 -350 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -520 0 0 {name=Cpump0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -520 0 0 {name=Cpump1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -520 0 0 {name=Cpump2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -520 0 0 {name=Cpump3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {capa.sym} 1440 -520 0 0 {name=cw_VCTRL m=1 value=20f}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -300 0 0 {name=Minvp_enb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1640 -350 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 1670 -300 0 1 {name=l33 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -200 0 0 {name=Minvn_enb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1670 -200 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 1540 -250 0 0 {name=l35 lab=EN}
+C {lab_wire.sym} 1700 -250 0 0 {name=l36 lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -250 0 0 {name=Mclamp L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 -250 0 1 {name=l37 lab=VSS}
