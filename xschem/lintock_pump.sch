@@ -13,8 +13,8 @@ T {lvt steering switches still conduct
 at VCTRL = 0.7 V at ss and -40 C} 360 -720 0 0 0.25 0.25 {}
 T {complements} -300 -800 0 0 0.25 0.25 {}
 T {dump follower holds dump at VCTRL} 500 -360 0 0 0.25 0.25 {}
-T {Cp, four 5 pF plates} 820 -660 0 0 0.25 0.25 {}
-T {estimated wire loads} 1380 -660 0 0 0.25 0.25 {}
+T {Cp, sixteen 25 um units alike, 20.3 pF,
+under the kit's 30 um limit for one MIM} 760 -680 0 0 0.25 0.25 {}
 T {long L on the clamp keeps its
 leakage off Cp at 105 C} 1580 -120 0 0 0.25 0.25 {}
 N -700 -820 -500 -820 {}
@@ -64,12 +64,6 @@ N 200 -50 230 -50 {}
 N 200 -20 200 20 {}
 N -700 20 -500 20 {}
 N -500 20 200 20 {}
-N 200 20 800 20 {}
-N 800 20 960 20 {}
-N 960 20 1120 20 {}
-N 1120 20 1280 20 {}
-N 1280 20 1440 20 {}
-N 1440 20 1640 20 {}
 N 1640 20 1800 20 {}
 N -230 -700 -230 -720 {}
 N -230 -670 -200 -670 {}
@@ -105,35 +99,15 @@ N -330 -280 -330 -420 {}
 N -330 -420 240 -420 {}
 N 240 -420 240 -280 {}
 N 240 -280 260 -280 {}
-N 100 -460 380 -460 {}
-N 380 -460 460 -460 {}
 N 460 -460 520 -460 {}
 N 680 -480 720 -480 {}
 N 720 -480 720 -380 {}
 N 720 -380 460 -380 {}
 N 460 -380 460 -460 {}
-N 380 -460 380 -430 {}
-N 380 -370 380 -350 {}
 N 300 -580 420 -580 {}
 N 420 -580 420 -500 {}
 N 420 -500 520 -500 {}
-N 420 -580 800 -580 {}
-N 800 -580 960 -580 {}
-N 960 -580 1120 -580 {}
-N 1120 -580 1280 -580 {}
-N 1280 -580 1440 -580 {}
-N 1440 -580 1800 -580 {}
 N 1800 -580 1900 -580 {}
-N 800 -580 800 -550 {}
-N 960 -580 960 -550 {}
-N 1120 -580 1120 -550 {}
-N 1280 -580 1280 -550 {}
-N 1440 -580 1440 -550 {}
-N 800 -490 800 20 {}
-N 960 -490 960 20 {}
-N 1120 -490 1120 20 {}
-N 1280 -490 1280 20 {}
-N 1440 -490 1440 20 {}
 N 1640 -330 1640 -350 {}
 N 1640 -300 1670 -300 {}
 N 1640 -200 1670 -200 {}
@@ -149,6 +123,73 @@ N 1640 -170 1640 20 {}
 N 1800 -280 1800 -580 {}
 N 1800 -220 1800 20 {}
 N 1800 -250 1830 -250 {}
+N 100 -460 460 -460 {}
+N 420 -580 780 -580 {}
+N 200 20 780 20 {}
+N 780 -580 900 -580 {}
+N 780 20 900 20 {}
+N 900 -580 940 -580 {}
+N 900 20 940 20 {}
+N 940 -580 980 -580 {}
+N 940 20 980 20 {}
+N 980 -580 1020 -580 {}
+N 980 20 1020 20 {}
+N 1020 -580 1060 -580 {}
+N 1020 20 1060 20 {}
+N 1060 -580 1100 -580 {}
+N 1060 20 1100 20 {}
+N 1100 -580 1140 -580 {}
+N 1100 20 1140 20 {}
+N 1140 -580 1180 -580 {}
+N 1140 20 1180 20 {}
+N 1180 -580 1220 -580 {}
+N 1180 20 1220 20 {}
+N 1220 -580 1260 -580 {}
+N 1220 20 1260 20 {}
+N 1260 -580 1300 -580 {}
+N 1260 20 1300 20 {}
+N 1300 -580 1340 -580 {}
+N 1300 20 1340 20 {}
+N 1340 -580 1380 -580 {}
+N 1340 20 1380 20 {}
+N 1380 -580 1420 -580 {}
+N 1380 20 1420 20 {}
+N 1420 -580 1460 -580 {}
+N 1420 20 1460 20 {}
+N 1460 -580 1800 -580 {}
+N 1460 20 1640 20 {}
+N 780 -580 780 -550 {}
+N 780 -490 780 20 {}
+N 900 -580 900 -550 {}
+N 900 -490 900 20 {}
+N 940 -580 940 -550 {}
+N 940 -490 940 20 {}
+N 980 -580 980 -550 {}
+N 980 -490 980 20 {}
+N 1020 -580 1020 -550 {}
+N 1020 -490 1020 20 {}
+N 1060 -580 1060 -550 {}
+N 1060 -490 1060 20 {}
+N 1100 -580 1100 -550 {}
+N 1100 -490 1100 20 {}
+N 1140 -580 1140 -550 {}
+N 1140 -490 1140 20 {}
+N 1180 -580 1180 -550 {}
+N 1180 -490 1180 20 {}
+N 1220 -580 1220 -550 {}
+N 1220 -490 1220 20 {}
+N 1260 -580 1260 -550 {}
+N 1260 -490 1260 20 {}
+N 1300 -580 1300 -550 {}
+N 1300 -490 1300 20 {}
+N 1340 -580 1340 -550 {}
+N 1340 -490 1340 20 {}
+N 1380 -580 1380 -550 {}
+N 1380 -490 1380 20 {}
+N 1420 -580 1420 -550 {}
+N 1420 -490 1420 20 {}
+N 1460 -580 1460 -550 {}
+N 1460 -490 1460 20 {}
 C {ipin.sym} -700 -700 0 0 {name=p5 lab=PBIAS}
 C {ipin.sym} -700 -620 0 0 {name=p1 lab=UP}
 C {ipin.sym} -700 -280 0 0 {name=p2 lab=DN}
@@ -202,13 +243,6 @@ C {lab_pin.sym} 580 -540 0 0 {name=l27 lab=EN}
 C {lab_pin.sym} 620 -540 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 580 -420 0 0 {name=l29 lab=NBIAS}
 C {lab_pin.sym} 620 -420 0 1 {name=l30 lab=VSS}
-C {capa.sym} 380 -400 0 0 {name=cw_dump m=1 value=10f}
-C {lab_pin.sym} 380 -350 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -520 0 0 {name=Cpump0 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -520 0 0 {name=Cpump1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -520 0 0 {name=Cpump2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -520 0 0 {name=Cpump3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {capa.sym} 1440 -520 0 0 {name=cw_VCTRL m=1 value=20f}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -300 0 0 {name=Minvp_enb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 -350 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 1670 -300 0 1 {name=l33 lab=VDD}
@@ -218,3 +252,19 @@ C {lab_pin.sym} 1540 -250 0 0 {name=l35 lab=EN}
 C {lab_wire.sym} 1700 -250 0 0 {name=l36 lab=enb}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 -250 0 0 {name=Mclamp L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1830 -250 0 1 {name=l37 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -520 0 0 {name=Cpump0 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 0 0 {name=Cpump1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -520 0 0 {name=Cpump2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -520 0 0 {name=Cpump3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -520 0 0 {name=Cpump4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -520 0 0 {name=Cpump5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -520 0 0 {name=Cpump6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -520 0 0 {name=Cpump7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -520 0 0 {name=Cpump8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -520 0 0 {name=Cpump9 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -520 0 0 {name=Cpump10 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -520 0 0 {name=Cpump11 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -520 0 0 {name=Cpump12 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -520 0 0 {name=Cpump13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -520 0 0 {name=Cpump14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -520 0 0 {name=Cpump15 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
