@@ -4,261 +4,386 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VCTRL}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=PBIAS}
-C {iopin.sym} -400 -160 0 0 {name=p3 lab=EN}
-C {iopin.sym} -400 -140 0 0 {name=p4 lab=CLK}
-C {iopin.sym} -400 -120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mfloor L=1 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=nb}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PBIAS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=Mfollowbias L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=x}
-C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=l7 lab=PBIAS}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mfollow L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=x}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=VCTRL}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=x}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mxoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=x}
-C {lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l15 lab=enb}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mgm L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=pg}
-C {lab_pin.sym} 820 30 0 0 {name=l18 lab=sg}
-C {lab_pin.sym} 780 0 0 0 {name=l19 lab=x}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rgm W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=sg}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 980 0 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mgmdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l24 lab=pg}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=pg}
-C {lab_pin.sym} 1220 0 0 0 {name=l27 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mgmcopy L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l28 lab=nb}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=pg}
-C {lab_pin.sym} 1420 0 0 0 {name=l31 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Mndiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l32 lab=nb}
-C {lab_pin.sym} 20 190 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} -20 160 0 0 {name=l34 lab=nb}
-C {lab_pin.sym} 20 160 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=Mncopy L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 130 0 0 {name=l36 lab=pb}
-C {lab_pin.sym} 220 190 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 180 160 0 0 {name=l38 lab=nb}
-C {lab_pin.sym} 220 160 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=Mpdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 190 0 0 {name=l40 lab=pb}
-C {lab_pin.sym} 420 130 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 380 160 0 0 {name=l42 lab=pb}
-C {lab_pin.sym} 420 160 0 0 {name=l43 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=Menbp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 190 0 0 {name=l44 lab=enb}
-C {lab_pin.sym} 620 130 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 580 160 0 0 {name=l46 lab=EN}
-C {lab_pin.sym} 620 160 0 0 {name=l47 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=Menbn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 130 0 0 {name=l48 lab=enb}
-C {lab_pin.sym} 820 190 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 780 160 0 0 {name=l50 lab=EN}
-C {lab_pin.sym} 820 160 0 0 {name=l51 lab=VSS}
-C {capa.sym} 1000 160 0 0 {name=cw_nb m=1 value=5f}
-C {lab_pin.sym} 1000 130 0 0 {name=l52 lab=nb}
-C {lab_pin.sym} 1000 190 0 0 {name=l53 lab=VSS}
-C {capa.sym} 1200 160 0 0 {name=cw_pb m=1 value=5f}
-C {lab_pin.sym} 1200 130 0 0 {name=l54 lab=pb}
-C {lab_pin.sym} 1200 190 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=Mstarvep1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 190 0 0 {name=l56 lab=a1}
-C {lab_pin.sym} 1420 130 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1380 160 0 0 {name=l58 lab=pb}
-C {lab_pin.sym} 1420 160 0 0 {name=l59 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=Mp1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 350 0 0 {name=l60 lab=n1}
-C {lab_pin.sym} 20 290 0 0 {name=l61 lab=a1}
-C {lab_pin.sym} -20 320 0 0 {name=l62 lab=n5}
-C {lab_pin.sym} 20 320 0 0 {name=l63 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=Mn1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 290 0 0 {name=l64 lab=n1}
-C {lab_pin.sym} 220 350 0 0 {name=l65 lab=e1}
-C {lab_pin.sym} 180 320 0 0 {name=l66 lab=n5}
-C {lab_pin.sym} 220 320 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=Menable L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 290 0 0 {name=l68 lab=e1}
-C {lab_pin.sym} 420 350 0 0 {name=l69 lab=b1}
-C {lab_pin.sym} 380 320 0 0 {name=l70 lab=EN}
-C {lab_pin.sym} 420 320 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=Mstop1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 350 0 0 {name=l72 lab=n1}
-C {lab_pin.sym} 620 290 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 580 320 0 0 {name=l74 lab=EN}
-C {lab_pin.sym} 620 320 0 0 {name=l75 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=Mstarven1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l76 lab=b1}
-C {lab_pin.sym} 820 350 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 780 320 0 0 {name=l78 lab=nb}
-C {lab_pin.sym} 820 320 0 0 {name=l79 lab=VSS}
-C {capa.sym} 1000 320 0 0 {name=cw_n1 m=1 value=2f}
-C {lab_pin.sym} 1000 290 0 0 {name=l80 lab=n1}
-C {lab_pin.sym} 1000 350 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 320 0 0 {name=Mstarvep2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 350 0 0 {name=l82 lab=a2}
-C {lab_pin.sym} 1220 290 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 1180 320 0 0 {name=l84 lab=pb}
-C {lab_pin.sym} 1220 320 0 0 {name=l85 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=Mp2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 350 0 0 {name=l86 lab=n2}
-C {lab_pin.sym} 1420 290 0 0 {name=l87 lab=a2}
-C {lab_pin.sym} 1380 320 0 0 {name=l88 lab=n1}
-C {lab_pin.sym} 1420 320 0 0 {name=l89 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l90 lab=n2}
-C {lab_pin.sym} 20 510 0 0 {name=l91 lab=b2}
-C {lab_pin.sym} -20 480 0 0 {name=l92 lab=n1}
-C {lab_pin.sym} 20 480 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=Mstop2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l94 lab=n2}
-C {lab_pin.sym} 220 510 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 180 480 0 0 {name=l96 lab=enb}
-C {lab_pin.sym} 220 480 0 0 {name=l97 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=Mstarven2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 450 0 0 {name=l98 lab=b2}
-C {lab_pin.sym} 420 510 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 380 480 0 0 {name=l100 lab=nb}
-C {lab_pin.sym} 420 480 0 0 {name=l101 lab=VSS}
-C {capa.sym} 600 480 0 0 {name=cw_n2 m=1 value=2f}
-C {lab_pin.sym} 600 450 0 0 {name=l102 lab=n2}
-C {lab_pin.sym} 600 510 0 0 {name=l103 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 0 0 {name=Mstarvep3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 510 0 0 {name=l104 lab=a3}
-C {lab_pin.sym} 820 450 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 780 480 0 0 {name=l106 lab=pb}
-C {lab_pin.sym} 820 480 0 0 {name=l107 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 480 0 0 {name=Mp3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 510 0 0 {name=l108 lab=n3}
-C {lab_pin.sym} 1020 450 0 0 {name=l109 lab=a3}
-C {lab_pin.sym} 980 480 0 0 {name=l110 lab=n2}
-C {lab_pin.sym} 1020 480 0 0 {name=l111 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=Mn3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 0 {name=l112 lab=n3}
-C {lab_pin.sym} 1220 510 0 0 {name=l113 lab=b3}
-C {lab_pin.sym} 1180 480 0 0 {name=l114 lab=n2}
-C {lab_pin.sym} 1220 480 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 480 0 0 {name=Mstop3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 510 0 0 {name=l116 lab=n3}
-C {lab_pin.sym} 1420 450 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1380 480 0 0 {name=l118 lab=EN}
-C {lab_pin.sym} 1420 480 0 0 {name=l119 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=Mstarven3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 610 0 0 {name=l120 lab=b3}
-C {lab_pin.sym} 20 670 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} -20 640 0 0 {name=l122 lab=nb}
-C {lab_pin.sym} 20 640 0 0 {name=l123 lab=VSS}
-C {capa.sym} 200 640 0 0 {name=cw_n3 m=1 value=2f}
-C {lab_pin.sym} 200 610 0 0 {name=l124 lab=n3}
-C {lab_pin.sym} 200 670 0 0 {name=l125 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 640 0 0 {name=Mstarvep4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l126 lab=a4}
-C {lab_pin.sym} 420 610 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 380 640 0 0 {name=l128 lab=pb}
-C {lab_pin.sym} 420 640 0 0 {name=l129 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 640 0 0 {name=Mp4 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 670 0 0 {name=l130 lab=n4}
-C {lab_pin.sym} 620 610 0 0 {name=l131 lab=a4}
-C {lab_pin.sym} 580 640 0 0 {name=l132 lab=n3}
-C {lab_pin.sym} 620 640 0 0 {name=l133 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=Mn4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 610 0 0 {name=l134 lab=n4}
-C {lab_pin.sym} 820 670 0 0 {name=l135 lab=b4}
-C {lab_pin.sym} 780 640 0 0 {name=l136 lab=n3}
-C {lab_pin.sym} 820 640 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=Mstop4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 610 0 0 {name=l138 lab=n4}
-C {lab_pin.sym} 1020 670 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 980 640 0 0 {name=l140 lab=enb}
-C {lab_pin.sym} 1020 640 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=Mstarven4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 0 {name=l142 lab=b4}
-C {lab_pin.sym} 1220 670 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 1180 640 0 0 {name=l144 lab=nb}
-C {lab_pin.sym} 1220 640 0 0 {name=l145 lab=VSS}
-C {capa.sym} 1400 640 0 0 {name=cw_n4 m=1 value=2f}
-C {lab_pin.sym} 1400 610 0 0 {name=l146 lab=n4}
-C {lab_pin.sym} 1400 670 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=Mstarvep5 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l148 lab=a5}
-C {lab_pin.sym} 20 770 0 0 {name=l149 lab=VDD}
-C {lab_pin.sym} -20 800 0 0 {name=l150 lab=pb}
-C {lab_pin.sym} 20 800 0 0 {name=l151 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=Mp5 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 830 0 0 {name=l152 lab=n5}
-C {lab_pin.sym} 220 770 0 0 {name=l153 lab=a5}
-C {lab_pin.sym} 180 800 0 0 {name=l154 lab=n4}
-C {lab_pin.sym} 220 800 0 0 {name=l155 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=Mn5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 0 {name=l156 lab=n5}
-C {lab_pin.sym} 420 830 0 0 {name=l157 lab=b5}
-C {lab_pin.sym} 380 800 0 0 {name=l158 lab=n4}
-C {lab_pin.sym} 420 800 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=Mstop5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 830 0 0 {name=l160 lab=n5}
-C {lab_pin.sym} 620 770 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 580 800 0 0 {name=l162 lab=EN}
-C {lab_pin.sym} 620 800 0 0 {name=l163 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=Mstarven5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l164 lab=b5}
-C {lab_pin.sym} 820 830 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 780 800 0 0 {name=l166 lab=nb}
-C {lab_pin.sym} 820 800 0 0 {name=l167 lab=VSS}
-C {capa.sym} 1000 800 0 0 {name=cw_n5 m=1 value=2f}
-C {lab_pin.sym} 1000 770 0 0 {name=l168 lab=n5}
-C {lab_pin.sym} 1000 830 0 0 {name=l169 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=Mbuf1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 830 0 0 {name=l170 lab=c1}
-C {lab_pin.sym} 1220 770 0 0 {name=l171 lab=VDD}
-C {lab_pin.sym} 1180 800 0 0 {name=l172 lab=n5}
-C {lab_pin.sym} 1220 800 0 0 {name=l173 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=Mbuf1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 0 {name=l174 lab=c1}
-C {lab_pin.sym} 1420 830 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 1380 800 0 0 {name=l176 lab=n5}
-C {lab_pin.sym} 1420 800 0 0 {name=l177 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=Mbuf2p L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 990 0 0 {name=l178 lab=c2}
-C {lab_pin.sym} 20 930 0 0 {name=l179 lab=VDD}
-C {lab_pin.sym} -20 960 0 0 {name=l180 lab=c1}
-C {lab_pin.sym} 20 960 0 0 {name=l181 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=Mbuf2n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l182 lab=c2}
-C {lab_pin.sym} 220 990 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 180 960 0 0 {name=l184 lab=c1}
-C {lab_pin.sym} 220 960 0 0 {name=l185 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=Mbuf3p L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 990 0 0 {name=l186 lab=CLK}
-C {lab_pin.sym} 420 930 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 380 960 0 0 {name=l188 lab=c2}
-C {lab_pin.sym} 420 960 0 0 {name=l189 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 960 0 0 {name=Mbuf3n L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l190 lab=CLK}
-C {lab_pin.sym} 620 990 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 580 960 0 0 {name=l192 lab=c2}
-C {lab_pin.sym} 620 960 0 0 {name=l193 lab=VSS}
-T {floor source: 0.9 of I_B sets the floor near 50 MHz at tt and under 80 MHz at ff} -1400 -400 0 0 0.3 0.3 {}
-T {lvt follower lifts VCTRL by about 0.65 V, so the transconductor conducts from VCTRL = 0} -1400 -360 0 0 0.3 0.3 {}
-T {resistor degeneration sets most of the gain, about 150 MHz/V at tt} -1400 -320 0 0 0.3 0.3 {}
-T {lvt diodes in the summing mirrors keep Mgm out of triode at the top of the range} -1400 -280 0 0 0.3 0.3 {}
-T {each stage starves at a quarter of the summed current on both sides, for a 50% duty cycle} -1400 -240 0 0 0.3 0.3 {}
-T {stage 1 gates the ring with EN, and the stop devices park every node so CLK ends low} -1400 -200 0 0 0.3 0.3 {}
-T {buffer tapers by three to drive the logic's clock pins and 50 fF} -1400 -160 0 0 0.3 0.3 {}
+T {lvt follower shifts VCTRL up by about 0.65 V,
+so Mgm conducts from VCTRL = 0.
+biased at half of I_B (W=4 against W=8)} -2290 -540 0 0 0.25 0.25 {}
+T {lvt summing mirror, 1:1. pfet_01v8 diodes
+took about 1.36 V at 18 uA and drove
+Mgm into triode near the top of the range} -1840 -540 0 0 0.25 0.25 {}
+T {floor current, 0.9 of I_B (W=7.2 against
+the W=8 unit on PBIAS), keeps the ring
+running with VCTRL at VSS and under 80 MHz at ff} -1460 -540 0 0 0.25 0.25 {}
+T {EN low grounds x
+and turns Mgm off} -2130 460 0 0 0.25 0.25 {}
+T {the 14 um res_high_po
+degeneration sets most of the
+gain, about 150 MHz/V at tt.
+Mgm is wide (W=8) so it stays
+saturated at the top of the range} -1900 460 0 0 0.25 0.25 {}
+T {every stage starves at a quarter of the
+summed current on both sides, for a 50%
+duty cycle (Mncopy half of Mndiode,
+Mstarvep half of Mpdiode, Mstarven
+a quarter of Mndiode)} -1580 460 0 0 0.25 0.25 {}
+T {minimum-length stage inverters, pfet twice
+the nfet, since the starving devices set the delay} -880 460 0 0 0.25 0.25 {}
+T {Menable is twice Mn1 wide, so gating
+stage 1 with EN adds little delay} -880 530 0 0 0.25 0.25 {}
+T {cw_n1 to cw_n5, cw_nb and cw_pb
+are estimated wire loads} 0 460 0 0 0.25 0.25 {}
+T {minimum-size stop devices park n1 to n5 alternately
+high and low while EN is low, so CLK ends low} -440 -500 0 0 0.25 0.25 {}
+T {buffer tapers by about three per stage
+for the logic's clock pins and 50 fF} 1380 -500 0 0 0.25 0.25 {}
+T {minimum inverter for enb,
+which drives gates only} 2000 460 0 0 0.25 0.25 {}
+N -2300 -420 2180 -420 {}
+N -2300 420 2180 420 {}
+N -2100 -280 -2100 -420 {}
+N -2100 -250 -2070 -250 {}
+N -2240 -250 -2140 -250 {}
+N -2240 -130 -2140 -130 {}
+N -2100 -220 -2100 -190 {}
+N -2100 -190 -2100 -160 {}
+N -2100 -100 -2100 420 {}
+N -2100 -130 -2060 -130 {}
+N -2060 -130 -2060 -190 {}
+N -2100 -190 -1960 -190 {}
+N -1960 -190 -1960 0 {}
+N -1960 0 -1840 0 {}
+N -1960 0 -1960 90 {}
+N -1960 150 -1960 420 {}
+N -1960 120 -1930 120 {}
+N -2000 120 -2030 120 {}
+N -1800 0 -1770 0 {}
+N -1800 30 -1800 90 {}
+N -1800 150 -1800 420 {}
+N -1820 120 -1840 120 {}
+N -1840 120 -1840 420 {}
+N -1800 -280 -1800 -420 {}
+N -1800 -250 -1830 -250 {}
+N -1800 -220 -1800 -190 {}
+N -1800 -190 -1800 -30 {}
+N -1760 -250 -1730 -250 {}
+N -1730 -250 -1640 -250 {}
+N -1730 -250 -1730 -190 {}
+N -1730 -190 -1800 -190 {}
+N -1600 -280 -1600 -420 {}
+N -1600 -250 -1570 -250 {}
+N -1400 -280 -1400 -420 {}
+N -1400 -250 -1430 -250 {}
+N -1360 -250 -1330 -250 {}
+N -1400 -220 -1400 -180 {}
+N -1400 -180 -1600 -180 {}
+N -1600 -220 -1600 -180 {}
+N -1600 -180 -1600 0 {}
+N -1600 0 -1600 210 {}
+N -1680 30 -1680 0 {}
+N -1680 0 -1600 0 {}
+N -1680 90 -1680 420 {}
+N -1600 270 -1600 420 {}
+N -1600 240 -1630 240 {}
+N -1560 240 -1530 240 {}
+N -1530 240 -1450 240 {}
+N -1450 240 -1200 240 {}
+N -1530 240 -1530 180 {}
+N -1530 180 -1600 180 {}
+N -1160 270 -1160 420 {}
+N -1160 240 -1130 240 {}
+N -1160 -280 -1160 -420 {}
+N -1160 -250 -1190 -250 {}
+N -1160 -220 -1160 -190 {}
+N -1160 -190 -1160 0 {}
+N -1160 0 -1160 210 {}
+N -1120 -250 -1120 -190 {}
+N -1120 -190 -1160 -190 {}
+N -1080 30 -1080 0 {}
+N -1080 0 -1160 0 {}
+N -1080 90 -1080 420 {}
+N -1120 -250 -1120 -320 {}
+N -1120 -320 840 -320 {}
+N -1450 240 -1450 320 {}
+N -1450 320 840 320 {}
+N -880 -280 -880 -420 {}
+N -880 -250 -850 -250 {}
+N -920 -250 -920 -320 {}
+N -880 -130 -850 -130 {}
+N -880 -220 -880 -160 {}
+N -880 -100 -880 -60 {}
+N -880 -60 -880 -30 {}
+N -920 -130 -920 -60 {}
+N -920 -60 -920 0 {}
+N -880 0 -850 0 {}
+N -880 120 -850 120 {}
+N -920 120 -950 120 {}
+N -880 30 -880 90 {}
+N -880 150 -880 210 {}
+N -880 240 -850 240 {}
+N -880 270 -880 420 {}
+N -920 240 -920 320 {}
+N -660 -130 -630 -130 {}
+N -660 -160 -660 -420 {}
+N -660 -100 -660 -60 {}
+N -700 -130 -730 -130 {}
+N -570 0 -570 -60 {}
+N -570 60 -570 420 {}
+N -880 -60 -480 -60 {}
+N -440 -280 -440 -420 {}
+N -440 -250 -410 -250 {}
+N -480 -250 -480 -320 {}
+N -440 -130 -410 -130 {}
+N -440 -220 -440 -160 {}
+N -440 -100 -440 -60 {}
+N -440 -60 -440 -30 {}
+N -480 -130 -480 -60 {}
+N -480 -60 -480 0 {}
+N -440 0 -410 0 {}
+N -440 30 -440 210 {}
+N -440 240 -410 240 {}
+N -440 270 -440 420 {}
+N -480 240 -480 320 {}
+N -220 0 -190 0 {}
+N -220 -30 -220 -60 {}
+N -220 30 -220 420 {}
+N -260 0 -290 0 {}
+N -130 0 -130 -60 {}
+N -130 60 -130 420 {}
+N -440 -60 -40 -60 {}
+N 0 -280 0 -420 {}
+N 0 -250 30 -250 {}
+N -40 -250 -40 -320 {}
+N 0 -130 30 -130 {}
+N 0 -220 0 -160 {}
+N 0 -100 0 -60 {}
+N 0 -60 0 -30 {}
+N -40 -130 -40 -60 {}
+N -40 -60 -40 0 {}
+N 0 0 30 0 {}
+N 0 30 0 210 {}
+N 0 240 30 240 {}
+N 0 270 0 420 {}
+N -40 240 -40 320 {}
+N 220 -130 250 -130 {}
+N 220 -160 220 -420 {}
+N 220 -100 220 -60 {}
+N 180 -130 150 -130 {}
+N 310 0 310 -60 {}
+N 310 60 310 420 {}
+N 0 -60 400 -60 {}
+N 440 -280 440 -420 {}
+N 440 -250 470 -250 {}
+N 400 -250 400 -320 {}
+N 440 -130 470 -130 {}
+N 440 -220 440 -160 {}
+N 440 -100 440 -60 {}
+N 440 -60 440 -30 {}
+N 400 -130 400 -60 {}
+N 400 -60 400 0 {}
+N 440 0 470 0 {}
+N 440 30 440 210 {}
+N 440 240 470 240 {}
+N 440 270 440 420 {}
+N 400 240 400 320 {}
+N 660 0 690 0 {}
+N 660 -30 660 -60 {}
+N 660 30 660 420 {}
+N 620 0 590 0 {}
+N 750 0 750 -60 {}
+N 750 60 750 420 {}
+N 440 -60 840 -60 {}
+N 880 -280 880 -420 {}
+N 880 -250 910 -250 {}
+N 840 -250 840 -320 {}
+N 880 -130 910 -130 {}
+N 880 -220 880 -160 {}
+N 880 -100 880 -60 {}
+N 880 -60 880 -30 {}
+N 840 -130 840 -60 {}
+N 840 -60 840 0 {}
+N 880 0 910 0 {}
+N 880 30 880 210 {}
+N 880 240 910 240 {}
+N 880 270 880 420 {}
+N 840 240 840 320 {}
+N 1100 -130 1130 -130 {}
+N 1100 -160 1100 -420 {}
+N 1100 -100 1100 -60 {}
+N 1060 -130 1030 -130 {}
+N 1190 0 1190 -60 {}
+N 1190 60 1190 420 {}
+N 880 -60 1250 -60 {}
+N 1250 -60 1360 -60 {}
+N 1250 -60 1250 -370 {}
+N 1250 -370 -960 -370 {}
+N -960 -370 -960 -60 {}
+N -960 -60 -920 -60 {}
+N 1400 -130 1430 -130 {}
+N 1400 -160 1400 -420 {}
+N 1400 0 1430 0 {}
+N 1400 30 1400 420 {}
+N 1360 -130 1360 -60 {}
+N 1360 -60 1360 0 {}
+N 1400 -100 1400 -60 {}
+N 1400 -60 1400 -30 {}
+N 1400 -60 1560 -60 {}
+N 1600 -130 1630 -130 {}
+N 1600 -160 1600 -420 {}
+N 1600 0 1630 0 {}
+N 1600 30 1600 420 {}
+N 1560 -130 1560 -60 {}
+N 1560 -60 1560 0 {}
+N 1600 -100 1600 -60 {}
+N 1600 -60 1600 -30 {}
+N 1600 -60 1760 -60 {}
+N 1800 -130 1830 -130 {}
+N 1800 -160 1800 -420 {}
+N 1800 0 1830 0 {}
+N 1800 30 1800 420 {}
+N 1760 -130 1760 -60 {}
+N 1760 -60 1760 0 {}
+N 1800 -100 1800 -60 {}
+N 1800 -60 1800 -30 {}
+N 1800 -60 1920 -60 {}
+N 2120 120 2150 120 {}
+N 2120 90 2120 -420 {}
+N 2120 240 2150 240 {}
+N 2120 270 2120 420 {}
+N 2080 120 2080 180 {}
+N 2080 180 2080 240 {}
+N 2120 150 2120 180 {}
+N 2120 180 2120 210 {}
+N 2000 180 2080 180 {}
+N 2120 180 2180 180 {}
+C {iopin.sym} -2300 -420 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -2300 420 0 1 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2120 -250 0 0 {name=Mfollowbias L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -2070 -250 0 1 {name=l1 lab=VDD}
+C {ipin.sym} -2240 -250 0 0 {name=p2 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2120 -130 0 0 {name=Mfollow L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {ipin.sym} -2240 -130 0 0 {name=p1 lab=VCTRL}
+C {lab_wire.sym} -2040 -190 0 0 {name=l2 lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} -1980 120 0 0 {name=Mxoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1930 120 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -2030 120 0 0 {name=l4 lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} -1820 0 0 0 {name=Mgm L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1770 0 0 1 {name=l5 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1800 120 0 0 {name=Rgm W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_wire.sym} -1800 70 0 0 {name=l6 lab=sg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1780 -250 0 1 {name=Mgmdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1830 -250 0 0 {name=l7 lab=VDD}
+C {lab_wire.sym} -1770 -190 0 0 {name=l8 lab=pg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1620 -250 0 0 {name=Mgmcopy L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1570 -250 0 1 {name=l9 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1380 -250 0 1 {name=Mfloor L=1 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1430 -250 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} -1330 -250 0 1 {name=l11 lab=PBIAS}
+C {lab_wire.sym} -1540 -180 0 0 {name=l12 lab=nb}
+C {capa.sym} -1680 60 0 0 {name=cw_nb m=1 value=5f}
+C {sky130_fd_pr/nfet_01v8.sym} -1580 240 0 1 {name=Mndiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1630 240 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1180 240 0 0 {name=Mncopy L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1130 240 0 1 {name=l14 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1140 -250 0 1 {name=Mpdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1190 -250 0 0 {name=l15 lab=VDD}
+C {lab_wire.sym} -1160 -100 0 0 {name=l16 lab=pb}
+C {capa.sym} -1080 60 0 0 {name=cw_pb m=1 value=5f}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -250 0 0 {name=Mstarvep1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -850 -250 0 1 {name=l17 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -130 0 0 {name=Mp1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -850 -130 0 1 {name=l18 lab=VDD}
+C {lab_wire.sym} -880 -180 0 0 {name=l19 lab=a1}
+C {sky130_fd_pr/nfet_01v8.sym} -900 0 0 0 {name=Mn1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -850 0 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -900 120 0 0 {name=Menable L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -850 120 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} -950 120 0 0 {name=l22 lab=EN}
+C {lab_wire.sym} -880 70 0 0 {name=l23 lab=e1}
+C {lab_wire.sym} -880 190 0 0 {name=l24 lab=b1}
+C {sky130_fd_pr/nfet_01v8.sym} -900 240 0 0 {name=Mstarven1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -850 240 0 1 {name=l25 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -680 -130 0 0 {name=Mstop1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -630 -130 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} -730 -130 0 0 {name=l27 lab=EN}
+C {capa.sym} -570 30 0 0 {name=cw_n1 m=1 value=2f}
+C {lab_wire.sym} -820 -60 0 0 {name=l28 lab=n1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -250 0 0 {name=Mstarvep2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -410 -250 0 1 {name=l29 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -130 0 0 {name=Mp2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -410 -130 0 1 {name=l30 lab=VDD}
+C {lab_wire.sym} -440 -180 0 0 {name=l31 lab=a2}
+C {sky130_fd_pr/nfet_01v8.sym} -460 0 0 0 {name=Mn2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -410 0 0 1 {name=l32 lab=VSS}
+C {lab_wire.sym} -440 190 0 0 {name=l33 lab=b2}
+C {sky130_fd_pr/nfet_01v8.sym} -460 240 0 0 {name=Mstarven2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -410 240 0 1 {name=l34 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -240 0 0 0 {name=Mstop2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -190 0 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} -290 0 0 0 {name=l36 lab=enb}
+C {capa.sym} -130 30 0 0 {name=cw_n2 m=1 value=2f}
+C {lab_wire.sym} -380 -60 0 0 {name=l37 lab=n2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -250 0 0 {name=Mstarvep3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 30 -250 0 1 {name=l38 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -130 0 0 {name=Mp3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 30 -130 0 1 {name=l39 lab=VDD}
+C {lab_wire.sym} 0 -180 0 0 {name=l40 lab=a3}
+C {sky130_fd_pr/nfet_01v8.sym} -20 0 0 0 {name=Mn3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 30 0 0 1 {name=l41 lab=VSS}
+C {lab_wire.sym} 0 190 0 0 {name=l42 lab=b3}
+C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=Mstarven3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 30 240 0 1 {name=l43 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -130 0 0 {name=Mstop3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 -130 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 150 -130 0 0 {name=l45 lab=EN}
+C {capa.sym} 310 30 0 0 {name=cw_n3 m=1 value=2f}
+C {lab_wire.sym} 60 -60 0 0 {name=l46 lab=n3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -250 0 0 {name=Mstarvep4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 470 -250 0 1 {name=l47 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -130 0 0 {name=Mp4 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 -130 0 1 {name=l48 lab=VDD}
+C {lab_wire.sym} 440 -180 0 0 {name=l49 lab=a4}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=Mn4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 0 0 1 {name=l50 lab=VSS}
+C {lab_wire.sym} 440 190 0 0 {name=l51 lab=b4}
+C {sky130_fd_pr/nfet_01v8.sym} 420 240 0 0 {name=Mstarven4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 240 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=Mstop4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 690 0 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 590 0 0 0 {name=l54 lab=enb}
+C {capa.sym} 750 30 0 0 {name=cw_n4 m=1 value=2f}
+C {lab_wire.sym} 500 -60 0 0 {name=l55 lab=n4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -250 0 0 {name=Mstarvep5 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 910 -250 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -130 0 0 {name=Mp5 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 910 -130 0 1 {name=l57 lab=VDD}
+C {lab_wire.sym} 880 -180 0 0 {name=l58 lab=a5}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=Mn5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 910 0 0 1 {name=l59 lab=VSS}
+C {lab_wire.sym} 880 190 0 0 {name=l60 lab=b5}
+C {sky130_fd_pr/nfet_01v8.sym} 860 240 0 0 {name=Mstarven5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 910 240 0 1 {name=l61 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -130 0 0 {name=Mstop5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1130 -130 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 1030 -130 0 0 {name=l63 lab=EN}
+C {capa.sym} 1190 30 0 0 {name=cw_n5 m=1 value=2f}
+C {lab_wire.sym} 940 -60 0 0 {name=l64 lab=n5}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -130 0 0 {name=Mbuf1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1430 -130 0 1 {name=l65 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 0 {name=Mbuf1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1430 0 0 1 {name=l66 lab=VSS}
+C {lab_wire.sym} 1460 -60 0 0 {name=l67 lab=c1}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -130 0 0 {name=Mbuf2p L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1630 -130 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 0 0 0 {name=Mbuf2n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1630 0 0 1 {name=l69 lab=VSS}
+C {lab_wire.sym} 1660 -60 0 0 {name=l70 lab=c2}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -130 0 0 {name=Mbuf3p L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 -130 0 1 {name=l71 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 0 0 0 {name=Mbuf3n L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 0 0 1 {name=l72 lab=VSS}
+C {opin.sym} 1920 -60 0 0 {name=p4 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 120 0 0 {name=Menbp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2150 120 0 1 {name=l73 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 240 0 0 {name=Menbn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2150 240 0 1 {name=l74 lab=VSS}
+C {ipin.sym} 2000 180 0 0 {name=p3 lab=EN}
+C {lab_pin.sym} 2180 180 0 1 {name=l75 lab=enb}
