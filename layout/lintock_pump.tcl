@@ -190,9 +190,12 @@ set mirror_y 71.1
 set cap_pitch 27.3
 set row_a 2.5
 set row_b 30.9
+# a narrow top-plate contact: Magic counts metal4 over the bottom plate as wiring, about 55 fF a unit
+# with the generator's full contact, although the plate beneath shields it
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set params w 25
 dict set params l 25
+dict set params ccov 10
 for {set i 0} {$i < 16} {incr i} {
     set x [expr {2.0 + $cap_pitch * ($i % 8)}]
     set y [expr {$i < 8 ? $row_a : $row_b}]
