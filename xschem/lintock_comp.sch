@@ -8,8 +8,10 @@ T {StrongARM comparator} 200 -640 0 0 0.5 0.5 {}
 T {output latch, holds DEC until the next compare} 1720 -400 0 0 0.3 0.3 {}
 T {W=2 resolves 0.1 mV in 6.4 ns at ss, 1.62 V
 and -40 C; W=0.5 kept the previous decision} 1040 -460 0 0 0.2 0.2 {}
-T {lvt for headroom at VREF; 36 um2 keeps
-the offset sigma near 2 mV} 1180 -300 0 0 0.2 0.2 {}
+T {lvt for headroom at VREF. 3 um2 per input, split
+in halves for a common-centroid quad, gives 6.7 mV
+offset sigma and 0.27% of C on the ramp node, and
+resolves 0.1 mV in 6.4 ns at ss, 1.62 V and -40 C} 1360 -330 0 0 0.2 0.2 {}
 T {wide latch devices, for offset} 1180 -40 0 0 0.2 0.2 {}
 T {W=0.5 loads the latch nodes little; every
 inner node is cleared while CMP is low} 440 380 0 0 0.2 0.2 {}
@@ -34,15 +36,29 @@ N 940 -400 960 -400 {lab=CMPB}
 N 1000 -500 1000 -430 {lab=VDD}
 N 1000 -400 1020 -400 {lab=VDD}
 N 1000 -370 1000 -280 {lab=TAIL}
-N 880 -280 1120 -280 {lab=TAIL}
+N 740 -280 1260 -280 {lab=TAIL}
+N 740 -280 740 -250 {lab=TAIL}
+N 1260 -280 1260 -250 {lab=TAIL}
 N 880 -280 880 -250 {lab=TAIL}
 N 1120 -280 1120 -250 {lab=TAIL}
 N 880 -220 900 -220 {lab=VDD}
+N 740 -220 760 -220 {lab=VDD}
 N 1120 -220 1100 -220 {lab=VDD}
-N 400 -220 840 -220 {lab=VRAMP}
-N 1160 -220 1640 -220 {lab=VREFS}
+N 1260 -220 1240 -220 {lab=VDD}
+N 400 -220 700 -220 {lab=VRAMP}
+N 700 -220 700 -270 {lab=VRAMP}
+N 700 -270 840 -270 {lab=VRAMP}
+N 840 -270 840 -220 {lab=VRAMP}
+N 1300 -220 1640 -220 {lab=VREFS}
+N 1300 -220 1300 -270 {lab=VREFS}
+N 1160 -270 1300 -270 {lab=VREFS}
+N 1160 -270 1160 -220 {lab=VREFS}
 N 880 -190 880 -90 {lab=RAMPMID}
+N 740 -190 740 -170 {lab=RAMPMID}
+N 740 -170 880 -170 {lab=RAMPMID}
 N 1120 -190 1120 -90 {lab=REFMID}
+N 1260 -190 1260 -170 {lab=REFMID}
+N 1120 -170 1260 -170 {lab=REFMID}
 N 880 -60 860 -60 {lab=VDD}
 N 1120 -60 1140 -60 {lab=VDD}
 N 880 -30 880 110 {lab=RAMPOUT}
@@ -126,10 +142,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=Mclockn L=0.15 W=1 nf=1 mult=1 
 C {lab_pin.sym} 340 380 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -400 0 0 {name=Mtail L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -220 0 0 {name=Minramp L=2 W=18 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -220 0 0 {name=Minramp1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -220 0 0 {name=Minramp2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 -220 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -220 0 1 {name=Minref L=2 W=18 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -220 0 1 {name=Minref1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -220 0 1 {name=Minref2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -220 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 -220 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 -220 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 1 {name=Mlatchpramp L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -60 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -60 0 0 {name=Mlatchpref L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -6,9 +6,10 @@ S {}
 E {}
 T {ramp and hold} 100 -600 0 0 0.5 0.5 {}
 T {hold logic} 100 520 0 0 0.4 0.4 {}
-T {near R at the typical code, so the dump
-node sits near VREF and the mirror stays
-in saturation while steered} 30 -330 0 0 0.2 0.2 {}
+T {80 um in two segments, near R at the
+typical code, so the dump node sits near
+VREF and the mirror stays in saturation
+while steered} -120 -330 0 0 0.2 0.2 {}
 T {equal to Mramp, so the mirror sees
 one load in both positions} 30 -80 0 0 0.2 0.2 {}
 T {W=5 leaves the ramp 0.21 mV short of VDD
@@ -16,22 +17,23 @@ after 20 ns at ss, 1.62 V and -40 C} 510 -280 0 0 0.2 0.2 {}
 T {lvt, so both switches conduct at VREF with
 1.62 V on the gate; drawn alike, so the hold
 steps on VRAMP and VREFS match} 400 250 0 0 0.2 0.2 {}
-T {C and Cref, 2 pF each as four units of 15.6 um,
-equal so that both inputs are held alike} 760 -200 0 0 0.2 0.2 {}
-T {estimated wire loads} 1120 180 0 0 0.2 0.2 {}
+T {C and Cref, 2 pF each as two units of 22.14 um
+in a common-centroid quad; equal, so both inputs
+are held alike} 700 -200 0 0 0.2 0.2 {}
 T {SAMPLE and DUMPON never overlap, so the mirror
 output always has a path; logic at small sizes} 1320 760 0 0 0.2 0.2 {}
-N 100 -440 1800 -440 {lab=VDD}
-N 100 440 1800 440 {lab=VSS}
-N 200 -440 200 -210 {lab=VDD}
+N 100 -440 1320 -440 {lab=VDD}
+N 100 440 1320 440 {lab=VSS}
+N 200 -440 200 -330 {lab=VDD}
+N 200 -270 200 -210 {lab=rdump_mid}
 N 200 -150 200 -30 {lab=DUMP}
 N 180 -180 160 -180 {lab=VSS}
+N 180 -300 160 -300 {lab=VSS}
 N 200 0 220 0 {lab=VSS}
 N 160 0 140 0 {lab=DUMPON}
 N 200 30 200 80 {lab=IRAMP}
 N 480 30 480 80 {lab=IRAMP}
 N 100 80 480 80 {lab=IRAMP}
-N 380 80 380 110 {lab=IRAMP}
 N 480 -440 480 -230 {lab=VDD}
 N 480 -200 500 -200 {lab=VDD}
 N 380 -200 440 -200 {lab=RSTB}
@@ -43,28 +45,16 @@ N 620 0 640 0 {lab=VSS}
 N 100 200 620 200 {lab=VREF}
 N 620 30 620 200 {lab=VREF}
 N 620 -30 620 -60 {lab=VREFS}
-N 620 -60 1220 -60 {lab=VREFS}
-N 480 -100 1800 -100 {lab=VRAMP}
+N 620 -60 960 -60 {lab=VREFS}
+N 480 -100 1320 -100 {lab=VRAMP}
 N 760 -60 760 70 {lab=VREFS}
 N 860 -60 860 70 {lab=VREFS}
-N 960 -60 960 70 {lab=VREFS}
-N 1060 -60 1060 70 {lab=VREFS}
-N 1140 -60 1140 70 {lab=VREFS}
 N 760 130 760 440 {lab=VSS}
 N 860 130 860 440 {lab=VSS}
-N 960 130 960 440 {lab=VSS}
-N 1060 130 1060 440 {lab=VSS}
-N 1140 130 1140 440 {lab=VSS}
-N 1340 -100 1340 70 {lab=VRAMP}
-N 1440 -100 1440 70 {lab=VRAMP}
-N 1540 -100 1540 70 {lab=VRAMP}
-N 1640 -100 1640 70 {lab=VRAMP}
-N 1720 -100 1720 70 {lab=VRAMP}
-N 1340 130 1340 440 {lab=VSS}
-N 1440 130 1440 440 {lab=VSS}
-N 1540 130 1540 440 {lab=VSS}
-N 1640 130 1640 440 {lab=VSS}
-N 1720 130 1720 440 {lab=VSS}
+N 1100 -100 1100 70 {lab=VRAMP}
+N 1200 -100 1200 70 {lab=VRAMP}
+N 1100 130 1100 440 {lab=VSS}
+N 1200 130 1200 440 {lab=VSS}
 N 460 640 1200 640 {lab=VDD}
 N 460 1240 1200 1240 {lab=VSS}
 N 100 940 420 940 {lab=HOLD}
@@ -121,10 +111,13 @@ C {iopin.sym} 100 440 0 1 {name=p8 lab=VSS}
 C {iopin.sym} 100 80 0 1 {name=p1 lab=IRAMP}
 C {ipin.sym} 100 200 0 0 {name=p2 lab=VREF}
 C {ipin.sym} 380 -200 0 0 {name=p5 lab=RSTB}
-C {opin.sym} 1220 -60 0 0 {name=p4 lab=VREFS}
-C {opin.sym} 1800 -100 0 0 {name=p3 lab=VRAMP}
+C {opin.sym} 960 -60 0 0 {name=p4 lab=VREFS}
+C {opin.sym} 1320 -100 0 0 {name=p3 lab=VRAMP}
 C {ipin.sym} 100 940 0 0 {name=p6 lab=HOLD}
-C {sky130_fd_pr/res_high_po.sym} 200 -180 0 0 {name=Rdump W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -180 0 0 {name=Rdump1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=Rdump2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 160 -300 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 200 -240 3 0 {name=l28 sig_type=std_logic lab=rdump_mid}
 C {lab_pin.sym} 160 -180 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 0 0 0 {name=Mdump L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
@@ -136,18 +129,10 @@ C {lab_pin.sym} 460 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=Msample L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 550 120 0 1 {name=l7 sig_type=std_logic lab=SAMPLE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 100 0 0 {name=Cref1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 100 0 0 {name=Cref2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 100 0 0 {name=Cref3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 100 0 0 {name=Cref4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {capa.sym} 1140 100 0 0 {name=cw_vrefs m=1 value=3f footprint=1206 device="wire load"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 100 0 0 {name=Cramp1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 100 0 0 {name=Cramp2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 100 0 0 {name=Cramp3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 100 0 0 {name=Cramp4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {capa.sym} 1720 100 0 0 {name=cw_vramp m=1 value=3f footprint=1206 device="wire load"}
-C {capa.sym} 380 140 0 0 {name=cw_iramp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 380 170 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 100 0 0 {name=Cref1 model=cap_mim_m3_1 W=22.14 L=22.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 100 0 0 {name=Cref2 model=cap_mim_m3_1 W=22.14 L=22.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=Cramp1 model=cap_mim_m3_1 W=22.14 L=22.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=Cramp2 model=cap_mim_m3_1 W=22.14 L=22.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 640 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 1240 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 460 760 0 0 {name=Msamplepa L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
