@@ -133,11 +133,14 @@ proc dummy {name} {
     }
 }
 
-# mim unit centred on its bottom plate
-proc mim {name w l x y} {
+# mim unit centred on its bottom plate; an active unit takes a narrow top-plate contact, because
+# Magic counts metal4 over the bottom plate as wiring (46 fF a unit with the full contact) although
+# the top plate beneath shields it
+proc mim {name w l x y {coverage 100}} {
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w $w
     dict set params l $l
+    dict set params ccov $coverage
     box [um [expr {$x - $w / 2 - 0.93}]] [um [expr {$y - $l / 2 - 0.2}]] [um [expr {$x - $w / 2 - 0.93}]] [um [expr {$y - $l / 2 - 0.2}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
 }
@@ -185,10 +188,10 @@ set uppery [expr {$refsy + 0.25 + 1.34 + $unit / 2}]
 set bottomy [expr {$lowery - $unit / 2 - 0.2 - 0.5 - $edge / 2 - 0.2}]
 set topy [expr {$uppery + $unit / 2 + 0.2 + 0.5 + $edge / 2 + 0.2}]
 
-mim Cramp1 $unit $unit [lindex $colx 0] $uppery
-mim Cref1 $unit $unit [lindex $colx 1] $uppery
-mim Cref2 $unit $unit [lindex $colx 0] $lowery
-mim Cramp2 $unit $unit [lindex $colx 1] $lowery
+mim Cramp1 $unit $unit [lindex $colx 0] $uppery 10
+mim Cref1 $unit $unit [lindex $colx 1] $uppery 10
+mim Cref2 $unit $unit [lindex $colx 0] $lowery 10
+mim Cramp2 $unit $unit [lindex $colx 1] $lowery 10
 set index 0
 foreach x $colx {
     mimdummy Cdummy[incr index] $unit $edge $x $bottomy
