@@ -13,19 +13,17 @@ all: netlist cosim synth
 netlist: $(NETLISTS)
 
 # xschem exits 0 without a netlist when runs collide, so the result is checked
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/netlist -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist of $*"; rm -f $@; exit 1; }
 	@! grep -q "IS MISSING" $@ || { echo "$* uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
 
-build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch xschem/lintock_pumpbuf.sym
+build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch
 
-# the leaf schematics are typed out by the scripts in xschem/gen; run after changing a script
+# the trim array is a regular chain typed out by a script; run after changing it
 schematics:
-	cd xschem/gen && python3 trim.py ../lintock_trim.sch && python3 ref.py ../lintock_ref.sch \
-	  && python3 pump.py ../lintock_pump.sch && python3 pumpbuf.py ../lintock_pumpbuf.sch \
-	  && python3 ramp_comp.py .. && python3 vco.py sch=../lintock_vco.sch
+	tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch
 
 # layout: one Magic script per drawn cell, run in build/layout, where the kit's device cells land too
 layout: $(DRAWN:%=build/layout/%.mag)
