@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
 .PHONY: all netlist schematics layout cosim synth test loop clean
-all: netlist cosim synth
+all: netlist layout cosim synth
 
 netlist: $(NETLISTS)
 
@@ -26,7 +26,8 @@ schematics:
 	tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch
 
 # layout: one Magic script per drawn cell, run in build/layout, where the kit's device cells land too
-layout: $(DRAWN:%=build/layout/%.mag)
+layout: build/layout/lintock_core.mag
+build/layout/lintock_core.mag: $(DRAWN:%=build/layout/%.mag)
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@

@@ -188,10 +188,10 @@ set uppery [expr {$refsy + 0.25 + 1.34 + $unit / 2}]
 set bottomy [expr {$lowery - $unit / 2 - 0.2 - 0.5 - $edge / 2 - 0.2}]
 set topy [expr {$uppery + $unit / 2 + 0.2 + 0.5 + $edge / 2 + 0.2}]
 
-mim Cramp1 $unit $unit [lindex $colx 0] $uppery 10
-mim Cref1 $unit $unit [lindex $colx 1] $uppery 10
-mim Cref2 $unit $unit [lindex $colx 0] $lowery 10
-mim Cramp2 $unit $unit [lindex $colx 1] $lowery 10
+mim Cramp1 $unit $unit [lindex $colx 0] $uppery 5
+mim Cref1 $unit $unit [lindex $colx 1] $uppery 5
+mim Cref2 $unit $unit [lindex $colx 0] $lowery 5
+mim Cramp2 $unit $unit [lindex $colx 1] $lowery 5
 set index 0
 foreach x $colx {
     mimdummy Cdummy[incr index] $unit $edge $x $bottomy
