@@ -2,19 +2,26 @@
 
 source [file join [file dirname [info script]] .. scripts loop.tcl]
 
-# codes that the trim bench picked at 1.8 V and 27 C for each process corner
-set trimmed {tt 18 ss 28 ff 3}
-
-set process [loop::need SIGNOFF_PROCESS]
-if {![dict exists $trimmed $process]} { error "no trimmed code for process $process" }
-set code [dict get $trimmed $process]
+# the code that trim picks for this process: the ramp interval at balance at the typical code, at 1.8 V
+# and 27 C, scaled by the kit's R at each code
+set passives [loop::passives]
+set typical $loop::typical_code
+set interval [loop::balance_interval $typical {vdd 1.8 temp 27}]
+set ohms_typical [loop::resistance $passives $typical]
+set pairs {}
+for {set code 0} {$code < 32} {incr code} {
+  lappend pairs $code [expr {16.0 / ($interval * [loop::resistance $passives $code] / $ohms_typical)}]
+}
+set code [wave::pick_code $pairs 100e6]
+puts [format "interval at balance %.3f ns at code %d, 1.8 V, 27 C; code %d predicted at %.3f MHz" \
+  [expr {$interval * 1e9}] $typical $code [expr {[dict get $pairs $code] / 1e6}]]
 
 set table [loop::whole_at extreme $code 56]
 set result [loop::locked $table]
 set times [dict get $table time]
 set from [expr {[dict get $result locked] ? [lindex [wave::crossings $times [dict get $table v(lock)] 0.9 rise] 0] : [lindex $times end] / 2}]
 set vctrl [wave::mean $times [dict get $table v(xdut.vctrl)] $from [lindex $times end]]
-puts [format "code %d" $code]
+puts [format "code = %d" $code]
 puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
 puts [format "vctrl_v = %.4f" $vctrl]
 puts [format "lock_flag = %d" [dict get $result locked]]

@@ -24,11 +24,14 @@ xbufen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbufrstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
 xbufhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbufcmp cmp_in 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
+xbufup trimlow_in 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
+xbufdn trimlow_in 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
 
 xtrim vdd vref trimhigh trimlow trimlow trimhigh trimlow 0 lintock_trim
-xref vref iramp nbias pbias en vdd 0 lintock_ref
-xramp iramp vref vramp vrefs rstb hold vdd 0 lintock_ramp
-xcomp vramp vrefs cmp dec vdd 0 lintock_comp
+* the core as drawn, so that the ramp node carries its wiring
+xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd 0 lintock_core
+* trim wire, estimated
+cw_vref vref 0 12f
 
 * logic input on the decision
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2

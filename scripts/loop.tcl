@@ -179,32 +179,38 @@ proc loop::resistance {passives code} {
 }
 
 # the ramp interval at balance, from one ramp of a fixed length: the held ramp extended along its slope
-# to the held reference. It sets the VCTRL preset, so that a loop run starts near lock.
-proc loop::balance_interval {code} {
+# to the held reference. It sets the VCTRL preset, so that a loop run starts near lock. The run holds the
+# core as drawn (its extraction once there is one), so that the ramp node carries the core's wiring.
+# Conditions such as {vdd 1.8 temp 27} replace the corner's supply and temperature.
+proc loop::balance_interval {code {conditions {}}} {
   set start 500e-9
   set length 160e-9
   set hold [expr {$start + $length}]
-  set lines [list [preamble "ramp at balance"] [kit_cells] [trim_pins $code] \
+  set lines [list [preamble "ramp at balance"] [kit_cells] [trim_pins $code]]
+  if {[dict exists $conditions temp]} { lappend lines ".temp [dict get $conditions temp]" }
+  if {[dict exists $conditions vdd]} { lappend lines ".param vdd=[dict get $conditions vdd]" }
+  lappend lines \
     "ven en_in 0 pwl(0 0 10n 0 10.05n {vdd})" \
     "vrstb rstb_in 0 pwl(0 0 $start 0 [expr {$start + 50e-12}] {vdd})" \
     "vhold hold_in 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 300n 0 300.05n {vdd} $start {vdd} [expr {$start + 50e-12}] 0 $hold 0 [expr {$hold + 50e-12}] {vdd})" \
-    "vcmp cmp_in 0 0" \
+    "vcmp cmp_in 0 0" "vpump pump_in 0 0" \
     "xdrive_en en_in vss vss vddtb vddtb en sky130_fd_sc_hd__buf_2" \
     "xdrive_rstb rstb_in vss vss vddtb vddtb rstb sky130_fd_sc_hd__buf_2" \
     "xdrive_hold hold_in vss vss vddtb vddtb hold sky130_fd_sc_hd__buf_2" \
     "xdrive_cmp cmp_in vss vss vddtb vddtb cmp sky130_fd_sc_hd__buf_2" \
+    "xdrive_up pump_in vss vss vddtb vddtb up sky130_fd_sc_hd__buf_2" \
+    "xdrive_dn pump_in vss vss vddtb vddtb dn sky130_fd_sc_hd__buf_2" \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
-    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
-    "xramp iramp vref vramp vrefs rstb hold vdd vss lintock_ramp" \
-    "xcomp vramp vrefs cmp dec vdd vss lintock_comp" \
+    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd vss lintock_core" \
+    "cw_vref vref vss 12f" \
     "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
-    ".save v(vramp) v(vrefs)" ".control" "tran 50p [expr {$hold + 10e-9}] 0 100p" \
-    "meas tran early find v(vramp) at=[expr {$start + 40e-9}]" \
-    "meas tran late find v(vramp) at=[expr {$start + 140e-9}]" \
-    "meas tran held find v(vramp) at=[expr {$hold + 8e-9}]" \
-    "meas tran reference find v(vrefs) at=[expr {$hold + 8e-9}]" \
+    ".save v(xcore.vramp) v(xcore.vrefs)" ".control" "tran 50p [expr {$hold + 10e-9}] 0 100p" \
+    "meas tran early find v(xcore.vramp) at=[expr {$start + 40e-9}]" \
+    "meas tran late find v(xcore.vramp) at=[expr {$start + 140e-9}]" \
+    "meas tran held find v(xcore.vramp) at=[expr {$hold + 8e-9}]" \
+    "meas tran reference find v(xcore.vrefs) at=[expr {$hold + 8e-9}]" \
     "let slope = (early - late) / 100e-9" \
-    "let balance = $length + (held - reference) / slope" "print slope balance" ".endc"]
+    "let balance = $length + (held - reference) / slope" "print slope balance" ".endc"
   set output [run balance [join $lines "\n"]]
   if {[value $output slope] <= 0} { error "the ramp does not fall" }
   return [value $output balance]

@@ -1,6 +1,5 @@
 * lintock: trim array, core and ring, with the logic's ports
-
-.include lintock_core.spice
+* lintock_core comes from the cells that signoff gives: its extraction once drawn, else spice/lintock_core.spice
 
 .subckt lintock EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK DEC RSTB HOLD CMP UP DN VDD VSS
 
