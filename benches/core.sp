@@ -19,17 +19,17 @@ xr9 r9 r10 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
 xr10 r10 r11 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
 xr11 r11 r12 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
 xr12 r12 b0 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xrbase0 b0 b1 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
-xrbase1 b1 b2 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
-xrbase2 b2 b3 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
-xrbase3 b3 b4 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
-xrbase4 b4 vref 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
+xrbase0 b0 b1 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+xrbase1 b1 b2 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+xrbase2 b2 b3 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+xrbase3 b3 b4 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+xrbase4 b4 vref 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
 
 * one body of each size and one ramp capacitor unit alone, for the kit's R and C at the corner
 vunit unit 0 1
 xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
 vbase base 0 1
-xbase base 0 0 sky130_fd_pr__res_high_po w=1.41 l=47.82
+xbase base 0 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
 vcap cap 0 dc 0 ac 1
 xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 

@@ -210,20 +210,20 @@ N -340 2070 -340 2190 {lab=TRIM4}
 N -420 2130 -340 2130 {lab=TRIM4}
 T {hvt switches W = 200 um: about 19 ohm on, and little leakage at ff and 105 C} -1100 40 0 0 0.3 0.3 {}
 T {inverters at L = 0.5 um keep their leakage out of the reference current} -1100 80 0 0 0.3 0.3 {}
-T {base in 5 pieces of 47.82 um, set with the unit so that the typical code is 18} 80 2800 0 0 0.3 0.3 {}
+T {base in 5 pieces of 48.38 um, set with the unit so that the typical code is 18} 80 2800 0 0 0.3 0.3 {}
 N 0 2780 0 2800 {lab=t4}
-C {sky130_fd_pr/res_high_po.sym} 0 2830 0 0 {name=Rbase0 W=1.41 L=47.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2830 0 0 {name=Rbase0 W=1.41 L=48.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 2830 0 0 {name=l57 lab=VSS}
 N 0 2860 0 2880 {lab=b1}
-C {sky130_fd_pr/res_high_po.sym} 0 2910 0 0 {name=Rbase1 W=1.41 L=47.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2910 0 0 {name=Rbase1 W=1.41 L=48.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 2910 0 0 {name=l58 lab=VSS}
 N 0 2940 0 2960 {lab=b2}
-C {sky130_fd_pr/res_high_po.sym} 0 2990 0 0 {name=Rbase2 W=1.41 L=47.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2990 0 0 {name=Rbase2 W=1.41 L=48.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 2990 0 0 {name=l59 lab=VSS}
 N 0 3020 0 3040 {lab=b3}
-C {sky130_fd_pr/res_high_po.sym} 0 3070 0 0 {name=Rbase3 W=1.41 L=47.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3070 0 0 {name=Rbase3 W=1.41 L=48.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 3070 0 0 {name=l60 lab=VSS}
 N 0 3100 0 3120 {lab=b4}
-C {sky130_fd_pr/res_high_po.sym} 0 3150 0 0 {name=Rbase4 W=1.41 L=47.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3150 0 0 {name=Rbase4 W=1.41 L=48.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 3150 0 0 {name=l61 lab=VSS}
 N 0 3180 0 3220 {lab=VREF}

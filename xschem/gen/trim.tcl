@@ -4,7 +4,7 @@
 
 set width 1.41
 set unit_length 5.9
-set base_length 47.82
+set base_length 48.38
 set base_pieces 5
 
 set lines {}
