@@ -7,7 +7,7 @@ COSIM := build/cosim/lintock_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
-.PHONY: all netlist schematics layout cosim synth test loop clean
+.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch clean
 all: netlist layout cosim synth
 
 netlist: $(NETLISTS)
@@ -57,6 +57,19 @@ test: all
 # one whole-loop run at typical, printing the locked frequency
 loop: all
 	signoff sim signoff/lintock.toml loop --corner tt --at vdd=1.8 --at temp=27
+
+# recorded runs outside CI, each into its own folder under build/sweeps
+SWEEPS := signoff/sweeps/lintock_sweeps.toml
+CROSSINGS := ss,ff_low,ss_rc_low,ff_rc_high
+crossings: all
+	signoff sim $(SWEEPS) pumpbuf startup vco --corner $(CROSSINGS) -j 2 --out build/sweeps/blocks
+	signoff sim $(SWEEPS) ramp --corner $(CROSSINGS) --samples 2 -j 2 --out build/sweeps/ramp
+	signoff sim $(SWEEPS) loop --corner ss_rc_low --at vdd=1.62 --at temp=-40 --out build/sweeps/loop_ss_rc_low
+	signoff sim $(SWEEPS) loop --corner ff_rc_high --at vdd=1.98 --at temp=105 --out build/sweeps/loop_ff_rc_high
+
+trim_mismatch: all
+	signoff sim $(SWEEPS) trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long
+	signoff sim $(SWEEPS) trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/trim_short
 
 clean:
 	rm -rf build

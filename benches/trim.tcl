@@ -3,6 +3,14 @@
 
 source [file join [file dirname [info script]] .. scripts loop.tcl]
 
+# an optional ramp interval error (long or short), for the runs outside CI
+if {[llength $argv]} {
+  set clean [loop::balance_interval $loop::typical_code]
+  set loop::interval_error [lindex $argv 0]
+  set shifted [loop::balance_interval $loop::typical_code]
+  puts [format "interval_error_pct = %.3f" [expr {($shifted / $clean - 1) * 100}]]
+}
+
 set target 100e6
 set first $loop::typical_code
 set passives [loop::passives]

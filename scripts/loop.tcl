@@ -9,6 +9,8 @@ namespace eval loop {
   variable periods 20
   # the typical trim code, from the trim bench at tt; the loop bench runs it at every corner
   variable typical_code 18
+  # a ramp interval put off by the bench for the trim runs outside CI: none, long or short
+  variable interval_error ""
 }
 
 proc loop::need {name} {
@@ -114,6 +116,19 @@ proc loop::value {output name} {
   return $value
 }
 
+# about 5% of ramp interval error, put in at the bench level: a diode copy on VREF takes a twentieth of
+# the reference current (long), or a mirror copy adds a twentieth to the ramp current (short)
+proc loop::error_lines {vref iramp} {
+  variable interval_error
+  set unit "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+  switch -- $interval_error {
+    "" { return "" }
+    long { return "xerror $vref $vref vss vss $unit" }
+    short { return "xerror $iramp $vref vss vss $unit" }
+    default { error "no ramp interval error '$interval_error': use long or short" }
+  }
+}
+
 # the kit's resistance of each trim body and capacitance of each ramp capacitor, each device alone at the corner
 proc loop::passives {} {
   set netlist [need SIGNOFF_NETLIST]
@@ -202,7 +217,7 @@ proc loop::balance_interval {code {conditions {}}} {
     "xdrive_dn pump_in vss vss vddtb vddtb dn sky130_fd_sc_hd__buf_2" \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
     "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd vss lintock_core" \
-    "cw_vref vref vss 12f" \
+    "cw_vref vref vss 12f" [error_lines vref xcore.iramp] \
     "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
     ".save v(xcore.vramp) v(xcore.vrefs)" ".control" "tran 50p [expr {$hold + 10e-9}] 0 100p" \
     "meas tran early find v(xcore.vramp) at=[expr {$start + 40e-9}]" \
@@ -262,6 +277,7 @@ proc loop::whole {name code preset intervals frequency {logic logic} {saved {}}}
   set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}$saved]
   set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] [enable 0.5e-9] \
     "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
+    [error_lines xdut.vref xdut.xcore.iramp] \
     ".ic v(xdut.vctrl)=$preset" ".save $saved" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     "tran 20p $stop 0 100p uic" \
