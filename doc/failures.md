@@ -44,15 +44,18 @@ was 28 dB and moved the up and down steps apart by up to 5%. L=2 in the pair and
 
 A 4 um2 lvt pair with a strong tail gave 7.7 mV of offset sigma, from the lvt threshold mismatch of
 10.89 mV um and the latch. A 36 um2 pair, a weak tail of W=0.5 um and wider latch devices gave 2.13 mV.
-The tail was later widened to W=2 um for speed (see the slow die below).
-The larger pair loads the ramp node, which is the ramp-node parasitic entry below.
+The tail was later widened to W=2 um for speed (see the slow die below), and the pair was shrunk again
+for the ramp node's sake (next entry).
 
 ## Ramp-node parasitic of 3% of C
 
-The depletion capacitance of the comparator's input device, with its tail floating during reset, adds
-2.7% (ss) to 4.5% (ff) to the 2 pF ramp capacitor, against a budget of 1%. The ramp interval at balance
-is 3% longer than R·C, and the loop residual of ff against tt grows by about 0.9%. It is not fixed yet:
-a smaller pair trades it against offset.
+The comparator's input devices sit in depletion while the ramp falls, whatever the tail does (clamping
+the tail to VSS changed nothing), so the 36 um2 pair added 3.2% (tt) to 3.3% (ff) of C to the ramp
+node against a budget of 1%, and the ramp interval at balance sat 4% above R·C. Each input is now two
+W=1.5 L=1 halves in a common-centroid quad, 3 um2 in all, which adds 0.27% of C. The offset sigma
+rose to 6.7 mV at tt (budget 9 mV) and 0.1 mV is resolved in 6.43 ns at ss, 1.62 V and -40 C, inside
+the 9.8 ns compare period. The ramp switches and the mirror output still add 0.3% to 0.6% of C, and
+the drawn wiring about 1% more (see the layout entries).
 
 ## Reference sample not settling at ss
 
@@ -112,3 +115,34 @@ turned only after about eight equal decisions, a limit cycle of 0.33% peak to pe
 With its tail device at W=0.5 um the comparator needed 9.2 ns to resolve 1 mV there and did not resolve
 0.1 mV within the 9.8 ns compare period, so the output latch kept the previous decision. The tail became
 W=2 um, which resolves 0.1 mV in 6.4 ns at that corner, and the die locks.
+
+## MIM top plate counted twice in extraction
+
+Magic extracts the metal4 over a cap_mim_m3_1 bottom plate as a wiring capacitor in parallel with the
+device, although the MIM top plate beneath shields it in silicon and the kit's model already holds the
+plate's capacitance. With the generator's full top-plate contact this added 46 fF to each 22.14 um
+ramp unit (4.6% of C on VRAMP and VREFS) and 984 fF to the pump capacitor. The active units are drawn
+with a narrow contact (5% of the plate for the ramp, 10% for the pump), which leaves about 4 fF a ramp
+unit. The dummies keep the full contact, which ties their top plates to VSS.
+
+## Ramp and reference tracks coupled
+
+The first ramp array ran VRAMP and VREFS on metal4 tracks 0.6 um apart for 85 um, which coupled them
+by 7.7 fF. A 2 x 2 common-centroid quad with the tracks 5.5 um apart and one crossing brought it to
+1.46 fF. The crossing's metal3 jumper must stay 1.34 um from every MIM top plate (capm.11), which set
+the distance between the capacitor rows.
+
+## Abutted devices of unequal height
+
+Kit devices of different widths placed with their guard rings shared put the tap contacts of the
+shared side on two pitches and broke the licon spacing rule. The devices are now 0.6 um apart with
+their n-wells merged across the gap. The kit's via1 procedure also widens metal1 sideways, which broke
+metal1 spacing on the 0.44 um pitch of the smallest pump switches, so those vias are drawn with the
+metal along the column.
+
+## Cell outline four times too large
+
+The first reference layout set its FIXED_BBOX property from the box in internal units (5 nm), but
+Magic reads that property in lambda (10 nm), so sign-off reported four times the cell's area. The
+script now gives the outline in lambda, and each cell's area in the sign-off report is checked against
+its drawn size.
