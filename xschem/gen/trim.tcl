@@ -12,7 +12,14 @@ set label_count 0
 set pins {}
 
 proc put {text} { lappend ::lines $text }
-proc wire {x1 y1 x2 y2 {net ""}} { put "N $x1 $y1 $x2 $y2 {lab=$net}" }
+# a wire; the first wire of an inner net carries its name
+proc wire {x1 y1 x2 y2 {net ""}} {
+  put "N $x1 $y1 $x2 $y2 {lab=$net}"
+  if {$net ne "" && ![regexp {^(VDD|VSS|VREF|TRIM\d)$} $net] && ![info exists ::named($net)]} {
+    set ::named($net) 1
+    put "C {lab_wire.sym} [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] 0 0 {name=l[incr ::label_count] lab=$net}"
+  }
+}
 proc label {x y net} { put "C {lab_pin.sym} $x $y 0 0 {name=l[incr ::label_count] lab=$net}" }
 proc pin {kind x y rotation net} { dict set ::pins $net "C {$kind.sym} $x $y $rotation 0 {name=p%d lab=$net}" }
 proc note {x y text} { put "T {$text} $x $y 0 0 0.3 0.3 {}" }
