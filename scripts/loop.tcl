@@ -116,15 +116,17 @@ proc loop::value {output name} {
   return $value
 }
 
-# about 5% of ramp interval error, put in at the bench level: a diode copy on VREF takes a twentieth of
-# the reference current (long), or a mirror copy adds a twentieth to the ramp current (short)
+# about 5% of ramp interval error, put in at the bench level: a diode copy on VREF takes part of the
+# reference current (long), or a mirror copy adds to the ramp current (short); the widths were set
+# from the interval each gave on the extracted core, since the core's diode and mirror carry their
+# enable switches and cascodes
 proc loop::error_lines {vref iramp} {
   variable interval_error
-  set unit "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+  set unit "sky130_fd_pr__nfet_01v8 l=4"
   switch -- $interval_error {
     "" { return "" }
-    long { return "xerror $vref $vref vss vss $unit" }
-    short { return "xerror $iramp $vref vss vss $unit" }
+    long { return "xerror $vref $vref vss vss $unit w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58" }
+    short { return "xerror $iramp $vref vss vss $unit w=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18" }
     default { error "no ramp interval error '$interval_error': use long or short" }
   }
 }
