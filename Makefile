@@ -71,5 +71,11 @@ trim_mismatch: all
 	signoff sim $(SWEEPS) trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long
 	signoff sim $(SWEEPS) trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/trim_short
 
+# picture of the drawn core for the documents, committed with its generator
+doc/lintock_core.png: build/layout/lintock_core.mag doc/plot_layout.py
+	cd build/layout && echo 'load lintock_core; gds write lintock_core.gds; quit -noprompt' \
+	  | magic -rcfile $(MAGICRC) -dnull -noconsole > gds.log 2>&1
+	python3 doc/plot_layout.py build/layout/lintock_core.gds $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 clean:
 	rm -rf build

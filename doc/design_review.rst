@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, with hand
-calculation from the PDK's model values and no simulation. A second review later added five cases.
+calculation from the PDK's model values and no simulation. A second review later added five cases,
+and a review of the layout and model plan four more.
 Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it.
 Where that test belongs to a part not built yet, the part is named and stands in signoff/pending.
 
@@ -94,9 +95,9 @@ Second review
      - No bench puts the extracted core in the loop, so trimmed frequency and loop residual can pass
        on schematics.
      - high
-     - The loop and trim benches will run the extracted lintock_core once it is drawn; both rows stay
-       pending until then.
-     - signoff/pending rows for the layout and for the extracted loop.
+     - lintock_core is drawn, and the loop, trim, extreme, idd, startup and ramp benches run its
+       extraction.
+     - trimmed_frequency row and the loop-residual goals on the extracted core.
    * - 3
      - Measuring R across the trim array and C at the ramp node hides switch resistance and parasitics
        that the loop residual must show.
@@ -108,9 +109,52 @@ Second review
      - A trim range of 0.77 to 1.34 leaves no room for a ramp interval 5% off at the slow or fast end.
      - medium
      - The trim range is widened to 0.74 to 1.40 of the typical resistance.
-     - trim bench with the interval 5% long at ss and 5% short at ff (listed in signoff/pending).
+     - make trim_mismatch, which runs the trim search on the extracted core with the interval put off
+       at the bench level (results in the README).
    * - 5
      - With EN tied high during power-up, nothing resets the logic and LOCK can start high.
      - medium
      - The datasheet requires EN low until VDD has reached 1.62 V (no power-on reset yet).
      - listed in signoff/pending until a power-on reset or its test exists.
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The interval at balance was measured on the leaves, so it missed the core's wiring on the ramp
+       node (99.98 MHz predicted where the loop locked at 99.66 MHz).
+     - high
+     - Every run of the interval at balance (the loop's preset, the ramp bench, the extreme bench's
+       code) instantiates lintock_core, whose extraction carries the wiring.
+     - ramp bench and every whole-loop bench on the extracted core; model_agreement once the model
+       exists.
+   * - 2
+     - A row of kind analog fails on a listed cell without a layout, and an unlisted xschem leaf has no
+       subcircuit, so the core's own configuration could not pass.
+     - medium
+     - signoff/lintock_core.toml holds one deck with only lintock_core and kit devices, the typical
+       code's resistor path built from res_high_po bodies, and lists the leaves for LVS only.
+     - ramp_balance row of signoff/lintock_core.toml at tt, ss and ff.
+   * - 3
+     - CI's CPU time nears the 2-core machine's limit once the model, the flow, DRC, LVS and the
+       extracted loop are added.
+     - high
+     - Passive crossings and the trim with an interval error are make targets outside CI, and the
+       layout fault is caught by LVS, which reruns no simulation.
+     - CPU time of every bench in the README, from the clean-clone run.
+   * - 4
+     - The benches simulate the extracted core, so a fault planted in a drawn cell's schematic moves
+       nothing but LVS.
+     - medium to high
+     - Faults in drawn cells patch their layout script and rebuild with make layout.
+     - the layout fault of signoff/lintock_core.toml (the pump's up and down lines swapped in the
+       core's channel), caught by LVS.
