@@ -38,10 +38,11 @@ xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 
 .control
 save dec
-let low = 100
-let high = 260
+* nine halvings of 130 to 190 ns leave 0.12 ns, a tenth of the spread between samples
+let low = 130
+let high = 190
 let step = 0
-while step < 12
+while step < 9
   let middle = (low + high) / 2
   let seconds = middle * 1e-9
   alterparam tramp = $&seconds

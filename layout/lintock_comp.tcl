@@ -157,7 +157,7 @@ set quad {
     Mdummy3 9.5 l $row3   Minref2 12.5 l $row3   Minramp2 15.5 r $row3   Mdummy4 18.5 r $row3
 }
 foreach {name x side row} [subst $quad] {
-    mos pfet_01v8_lvt $name 1.5 1 $x [expr {$row + 1.405}] $side
+    mos pfet_01v8_lvt $name 1.5 0.5 $x [expr {$row + 1.405}] $side
 }
 
 mos pfet_01v8 Mtail 2 0.15 14.22 [expr {$row1 + 1.655}] r

@@ -6,12 +6,13 @@ S {}
 E {}
 T {StrongARM comparator} 200 -640 0 0 0.5 0.5 {}
 T {output latch, holds DEC until the next compare} 1720 -400 0 0 0.3 0.3 {}
-T {W=2 resolves 0.1 mV in 6.4 ns at ss, 1.62 V
-and -40 C; W=0.5 kept the previous decision} 1040 -460 0 0 0.2 0.2 {}
-T {lvt for headroom at VREF. 3 um2 per input, split
-in halves for a common-centroid quad, gives 6.7 mV
-offset sigma and 0.27% of C on the ramp node, and
-resolves 0.1 mV in 6.4 ns at ss, 1.62 V and -40 C} 1360 -330 0 0 0.2 0.2 {}
+T {W=2 for speed; W=0.5 kept the previous
+decision at ss, 1.62 V and -40 C} 1040 -460 0 0 0.2 0.2 {}
+T {lvt for headroom at VREF. 1.5 um2 per input, split
+in halves for a common-centroid quad, adds about 0.14%
+of C to the ramp node. L=0.5 for speed: with the drawn
+wiring, 0.3 mV resolves in 6.8 ns at ss, 1.62 V, -40 C,
+where L=1 took 12 ns and the slow die did not lock} 1360 -330 0 0 0.2 0.2 {}
 T {wide latch devices, for offset} 1180 -40 0 0 0.2 0.2 {}
 T {W=0.5 loads the latch nodes little; every
 inner node is cleared while CMP is low} 440 380 0 0 0.2 0.2 {}
@@ -142,11 +143,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=Mclockn L=0.15 W=1 nf=1 mult=1 
 C {lab_pin.sym} 340 380 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -400 0 0 {name=Mtail L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -220 0 0 {name=Minramp1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -220 0 0 {name=Minramp2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -220 0 0 {name=Minramp1 L=0.5 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -220 0 0 {name=Minramp2 L=0.5 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 -220 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -220 0 1 {name=Minref1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -220 0 1 {name=Minref2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -220 0 1 {name=Minref1 L=0.5 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -220 0 1 {name=Minref2 L=0.5 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -220 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -220 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 -220 0 0 {name=l35 sig_type=std_logic lab=VDD}

@@ -51,11 +51,19 @@ for the ramp node's sake (next entry).
 
 The comparator's input devices sit in depletion while the ramp falls, whatever the tail does (clamping
 the tail to VSS changed nothing), so the 36 um2 pair added 3.2% (tt) to 3.3% (ff) of C to the ramp
-node against a budget of 1%, and the ramp interval at balance sat 4% above R·C. Each input is now two
-W=1.5 L=1 halves in a common-centroid quad, 3 um2 in all, which adds 0.27% of C. The offset sigma
-rose to 6.7 mV at tt (budget 9 mV) and 0.1 mV is resolved in 6.43 ns at ss, 1.62 V and -40 C, inside
-the 9.8 ns compare period. The ramp switches and the mirror output still add 0.3% to 0.6% of C, and
-the drawn wiring about 1% more (see the layout entries).
+node against a budget of 1%, and the ramp interval at balance sat 4% above R·C. Each input became two
+W=1.5 L=1 halves in a common-centroid quad, 3 um2 in all, which added 0.27% of C with an offset sigma
+of 6.7 mV at tt. That pair turned out too slow on the drawn core (next entry) and now has L=0.5. The
+ramp switches and the mirror output still add 0.3% to 0.6% of C, and the drawn wiring about 1% more
+(see the layout entries).
+
+## Slow die at its extreme, on the drawn core
+
+With the 3 um2 pair and the drawn wiring on its latch (10 to 15 fF on each of RAMPMID, REFMID, RAMPOUT
+and REFOUT), the comparator took 9.8 ns to decide 7 mV at 1.62 V and -40 C, longer than the compare
+period. The trimmed slow die walked 0.35% either side of its balance without a decision, and LOCK
+stayed low. A lone comparator with those wiring loads took 12 ns for 0.3 mV. At L=0.5, which doubles
+the pair's current and halves its area, the same test takes 6.8 ns.
 
 ## Reference sample not settling at ss
 
