@@ -38,11 +38,11 @@ xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 
 .control
 save dec
-* nine halvings of 130 to 190 ns leave 0.12 ns, a tenth of the spread between samples
-let low = 130
-let high = 190
+* ten halvings of 100 to 260 ns leave 0.16 ns, a tenth of the spread between samples
+let low = 100
+let high = 260
 let step = 0
-while step < 9
+while step < 10
   let middle = (low + high) / 2
   let seconds = middle * 1e-9
   alterparam tramp = $&seconds
@@ -61,6 +61,12 @@ while step < 9
   let step = step + 1
 end
 let interval = (low + high) / 2
-echo interval_ns = $&interval
+
+* an interval at either end of the search is no measurement, so no figure is printed
+if interval > 100.5
+  if interval < 259.5
+    echo interval_ns = $&interval
+  end
+end
 .endc
 .end
