@@ -72,7 +72,7 @@ The loop residual is the frequency times the PDK's R·C (the res_high_po bodies 
 and the cap_mim_m3_1 devices on the ramp node, each simulated alone at the corner) over 16. It sits near
 0.97 because the ramp interval at balance is about 3% longer than R·C, from the devices and wiring
 on the ramp node and the comparator's kickback. It moves by +0.33% (ss) and -0.48% (ff) from tt, inside
-the ±0.75% budgeted for the extracted core. The stretch row misses at 105 C and the trimmed fast die
+the ±0.75% budgeted for the extracted core, which leaves at least 1.0% to the specification's ±1.5%. The stretch row misses at 105 C and the trimmed fast die
 runs near 95 MHz there, because the resistor's temperature coefficient is not compensated.
 
 The trim array's base was set on the extracted core so that the three process corners land within

@@ -124,6 +124,13 @@ With its tail device at W=0.5 um the comparator needed 9.2 ns to resolve 1 mV th
 0.1 mV within the 9.8 ns compare period, so the output latch kept the previous decision. The tail became
 W=2 um, which resolves 0.1 mV in 6.4 ns at that corner, and the die locks.
 
+## Slow die off target on the extracted core
+
+With the core's wiring in the loop, the trim bench put tt, ss and ff at codes 17.61, 27.70 and 2.58,
+and the slow die ran at 101.23 MHz after trim, outside the ±1% row. The base pieces grew from 47.82 um
+to 48.38 um, which moves every corner by 0.39 code, and the three corners then sit within 0.16 code of
+a whole code.
+
 ## MIM top plate counted twice in extraction
 
 Magic extracts the metal4 over a cap_mim_m3_1 bottom plate as a wiring capacitor in parallel with the
