@@ -23,7 +23,7 @@ build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch
 
 # the trim array is a regular chain typed out by a script; run after changing it
 schematics:
-	tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch
+	tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch benches/trim_lengths.spice
 
 # layout: one Magic script per drawn cell, run in build/layout, where the kit's device cells land too
 layout: build/layout/lintock_core.mag

@@ -5,31 +5,32 @@ lintock_core ramp interval at balance against the kit's R and C, typical trim co
 
 vdd vdd 0 {vdd}
 
-* resistor path of trim code 10010: sections 0, 2 and 3 of 5.9 um units, then the base
-xr0 vdd r1 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr1 r1 r2 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr2 r2 r3 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr3 r3 r4 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr4 r4 r5 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr5 r5 r6 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr6 r6 r7 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr7 r7 r8 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr8 r8 r9 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr9 r9 r10 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr10 r10 r11 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr11 r11 r12 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xr12 r12 b0 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
-xrbase0 b0 b1 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
-xrbase1 b1 b2 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
-xrbase2 b2 b3 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
-xrbase3 b3 b4 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
-xrbase4 b4 vref 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+* resistor path of trim code 10010: sections 0, 2 and 3 of unit bodies, then the base
+.include trim_lengths.spice
+xr0 vdd r1 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr1 r1 r2 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr2 r2 r3 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr3 r3 r4 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr4 r4 r5 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr5 r5 r6 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr6 r6 r7 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr7 r7 r8 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr8 r8 r9 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr9 r9 r10 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr10 r10 r11 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr11 r11 r12 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xr12 r12 b0 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
+xrbase0 b0 b1 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
+xrbase1 b1 b2 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
+xrbase2 b2 b3 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
+xrbase3 b3 b4 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
+xrbase4 b4 vref 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
 
 * one body of each size and one ramp capacitor unit alone, for the kit's R and C at the corner
 vunit unit 0 1
-xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=5.9
+xunit unit 0 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
 vbase base 0 1
-xbase base 0 0 sky130_fd_pr__res_high_po w=1.41 l=48.38
+xbase base 0 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
 vcap cap 0 dc 0 ac 1
 xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 

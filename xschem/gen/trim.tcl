@@ -1,6 +1,7 @@
 # types out xschem/lintock_trim.sch: the trim array is a regular chain of res_high_po units, each binary
 # section shorted by its own switch
-#   tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch
+#   tclsh xschem/gen/trim.tcl xschem/lintock_trim.sch benches/trim_lengths.spice
+# the second file gives the body sizes to the decks that build the typical code's path from kit bodies
 
 set width 1.41
 set unit_length 5.9
@@ -115,4 +116,9 @@ foreach net {VDD VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS} {
   puts $handle [format [dict get $pins $net] [incr number]]
 }
 puts $handle [join $::lines "\n"]
+close $handle
+
+set handle [open [lindex $argv 1] w]
+puts $handle "* written by xschem/gen/trim.tcl: the trim array's body sizes in um"
+puts $handle ".param trim_width=$width trim_unit_length=$unit_length trim_base_length=$base_length"
 close $handle
