@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. scripts loop.tcl]
 # and 27 C, scaled by the kit's R at each code
 set passives [loop::passives]
 set typical $loop::typical_code
-set interval [loop::balance_interval $typical {vdd 1.8 temp 27}]
+set interval [loop::balance_interval $typical {vdd 1.8 temp 27} balance_trim]
 set ohms_typical [loop::resistance $passives $typical]
 set pairs {}
 for {set code 0} {$code < 32} {incr code} {

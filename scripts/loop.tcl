@@ -198,8 +198,9 @@ proc loop::resistance {passives code} {
 # the ramp interval at balance, from one ramp of a fixed length: the held ramp extended along its slope
 # to the held reference. It sets the VCTRL preset, so that a loop run starts near lock. The run holds the
 # core as drawn (its extraction once there is one), so that the ramp node carries the core's wiring.
-# Conditions such as {vdd 1.8 temp 27} replace the corner's supply and temperature.
-proc loop::balance_interval {code {conditions {}}} {
+# Conditions such as {vdd 1.8 temp 27} replace the corner's supply and temperature; a run under other
+# conditions takes a name of its own, so that its deck and log are kept beside the corner's.
+proc loop::balance_interval {code {conditions {}} {name balance}} {
   set start 500e-9
   set length 160e-9
   set hold [expr {$start + $length}]
@@ -228,7 +229,7 @@ proc loop::balance_interval {code {conditions {}}} {
     "meas tran reference find v(xcore.vrefs) at=[expr {$hold + 8e-9}]" \
     "let slope = (early - late) / 100e-9" \
     "let balance = $length + (held - reference) / slope" "print slope balance" ".endc"
-  set output [run balance [join $lines "\n"]]
+  set output [run $name [join $lines "\n"]]
   if {[value $output slope] <= 0} { error "the ramp does not fall" }
   return [value $output balance]
 }
