@@ -91,7 +91,7 @@ set rail_bottom [expr {1.0 + $rail / 2}]
 set rail_top [expr {$row_top + 3.0 + $rail / 2}]
 hwire metal3 1.0 [expr {$right - 1.0}] $rail_bottom $rail
 hwire metal3 1.0 [expr {$right - 1.0}] $track_vss 2.0
-hwire metal3 1.0 [expr {[pin_x lintock_pump VDD] + 16.0}] $track_vdd 2.0
+hwire metal3 1.0 [lindex [pin_rect lintock_pump VDD] 2] $track_vdd 2.0
 hwire metal3 1.0 [expr {$right - 1.0}] $rail_top $rail
 
 # VDD joined on the left, VSS on the right, in metal4 over the channel tracks
