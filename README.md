@@ -162,6 +162,9 @@ From the project's root:
 
 Wall time of one run of each bench in the `signoff run` of 2026-12-25 (commit dbad9ec), with all eight
 cores busy and one ngspice thread per run. `.ci/run` took 27.5 minutes on 8 cores and 148 core-minutes of CPU time in all.
+A repeat on a clean clone at commit 600f84a, after small changes to the benches and the core's wiring,
+took 27.7 minutes and 156 core-minutes. Every figure of the table above lay within 0.1% of its value
+there, except the dither, a spread of a few pump steps, which read 0.126%, 0.074% and 0.082%.
 
 | Bench | Kind | Runs | Time of one run |
 |---|---|---|---|
