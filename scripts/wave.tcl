@@ -1,28 +1,40 @@
 # waveform reading and clock measurement for benches and the production trim procedure
 
 namespace eval wave {
-  namespace export read_table crossings interval_frequencies clock_frequency spread_pct pick_code
+  namespace export read_table crossings clock_edges edge_frequency clock_frequency interval_frequencies \
+    spread_pct pick_code mean
+  # a decimal number as ngspice writes one; Tcl's own test would also pass nan, inf and hexadecimal
+  variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# a table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
-# a header of names, then one row of numbers per time point
+# a table written by ngspice's wrdata with wr_singlescale and wr_vecnames: a header of names, then
+# one row of numbers per time point, each line ended by a newline.
+# A file whose last byte is not a newline was cut off while it was written or copied, and is refused
+# even when its last row still parses: a number cut short (1.8e+0 of 1.8e+00, or 1.7 of 1.75) still
+# reads as a number. A cut exactly at the end of a row leaves a shorter table that reads well; only a
+# known record length (the trim procedure's -stop) tells it apart.
 proc wave::read_table {path} {
-  if {![file readable $path]} { error "no waveform file $path" }
+  variable decimal
+  if {![file isfile $path] || ![file readable $path]} { error "no waveform file $path" }
   set handle [open $path r]
   set text [read $handle]
   close $handle
-  set lines [split [string trim $text] "\n"]
+  if {[string trim $text] eq ""} { error "waveform $path is empty" }
+  if {[string index $text end] ne "\n"} { error "waveform $path is truncated: its last line has no newline" }
+  set lines [split [string trimright $text] "\n"]
+  set names [lmap name [regexp -all -inline {\S+} [lindex $lines 0]] { string tolower $name }]
+  if {[number [lindex $names 0]]} { error "waveform $path has no header of names: write it with wr_vecnames" }
   if {[llength $lines] < 3} { error "waveform $path holds no data" }
-  set names [lmap name [lindex $lines 0] { string tolower $name }]
   set columns [llength $names]
   set table [dict create]
   foreach name $names { dict set table $name {} }
   set row 1
   foreach line [lrange $lines 1 end] {
     incr row
-    if {[llength $line] != $columns} { error "waveform $path line $row has [llength $line] fields, not $columns" }
-    foreach name $names value $line {
-      if {![string is double -strict $value]} { error "waveform $path line $row: '$value' is not a number" }
+    set values [regexp -all -inline {\S+} $line]
+    if {[llength $values] != $columns} { error "waveform $path line $row has [llength $values] fields, not $columns" }
+    foreach name $names value $values {
+      if {![regexp $decimal $value]} { error "waveform $path line $row: '$value' is not a number" }
       dict lappend table $name $value
     }
   }
@@ -33,6 +45,11 @@ proc wave::read_table {path} {
     set last $time
   }
   return $table
+}
+
+proc wave::number {text} {
+  variable decimal
+  return [regexp $decimal $text]
 }
 
 # interpolated times at which values cross level in the given direction (rise or fall)
@@ -64,11 +81,23 @@ proc wave::interval_frequencies {marks periods} {
   return $frequencies
 }
 
+# rising edges through a level at or after a time
+proc wave::clock_edges {times values level {after 0}} {
+  return [lmap edge [crossings $times $values $level rise] { if {$edge < $after} continue; set edge }]
+}
+
+# mean frequency over the whole periods between the first and last of a list of rising edges
+proc wave::edge_frequency {edges {periods 2}} {
+  set found [expr {[llength $edges] - 1}]
+  if {$found < max($periods, 1)} { error "only [expr {max($found, 0)}] whole clock periods, where $periods are needed" }
+  set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+  if {$span <= 0} { error "clock edges do not advance in time" }
+  return [expr {$found / $span}]
+}
+
 # mean frequency over the whole periods between the first and last rising edge after a time
 proc wave::clock_frequency {times values level {after 0}} {
-  set edges [lmap edge [crossings $times $values $level rise] { if {$edge < $after} continue; set edge }]
-  if {[llength $edges] < 3} { error "fewer than three clock edges after $after s" }
-  return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+  return [edge_frequency [clock_edges $times $values $level $after]]
 }
 
 # peak-to-peak spread of a list, in percent of its mean
@@ -80,16 +109,23 @@ proc wave::spread_pct {values} {
 }
 
 # the code whose frequency lies nearest the target, from a list of code and frequency pairs;
-# a tie goes to the lower code, whatever the order of the list
+# a tie goes to the lower code, whatever the order of the list. Errors within a part in 1e9 of the
+# target count as equal, so that rounding in a predicted frequency does not decide a tie.
 proc wave::pick_code {pairs target} {
   if {[llength $pairs] == 0 || [llength $pairs] % 2} { error "code and frequency pairs are needed" }
+  set tolerance [expr {1e-9 * abs($target)}]
   set best {}
   foreach {code frequency} $pairs {
     if {![string is integer -strict $code] || ![string is double -strict $frequency]} {
       error "'$code $frequency' is not a code and a frequency"
     }
     set error [expr {abs($frequency - $target)}]
-    if {$best eq {} || $error < [lindex $best 1] || ($error == [lindex $best 1] && $code < [lindex $best 0])} {
+    if {$best eq {}} {
+      set best [list $code $error]
+      continue
+    }
+    lassign $best best_code best_error
+    if {$error < $best_error - $tolerance || (abs($error - $best_error) <= $tolerance && $code < $best_code)} {
       set best [list $code $error]
     }
   }

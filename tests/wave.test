@@ -80,6 +80,22 @@ test pick-nearest {the code nearest 100 MHz wins} {
   wave::pick_code {18 98.7 19 99.8 20 101.2} 100
 } 19
 
+test pick-nearest-reversed {the same codes given the other way round} {
+  wave::pick_code {20 101.2 19 99.8 18 98.7} 100
+} 19
+
+test pick-unequal-lower {99.6 is nearer than 100.5 in either order} {
+  list [wave::pick_code {19 99.6 20 100.5} 100] [wave::pick_code {20 100.5 19 99.6} 100]
+} {19 19}
+
+test pick-unequal-higher {100.4 is nearer than 99.5 in either order} {
+  list [wave::pick_code {19 99.5 20 100.4} 100] [wave::pick_code {20 100.4 19 99.5} 100]
+} {20 20}
+
+test pick-tie-rounding {errors a part in 1e12 apart are a tie, in either order} {
+  list [wave::pick_code {19 99.5 20 100.5000000001} 100] [wave::pick_code {20 100.5000000001 19 99.5} 100]
+} {19 19}
+
 test pick-tie-lower {a tie goes to the lower code} {
   wave::pick_code {20 100.5 19 99.5} 100
 } 19
@@ -99,7 +115,11 @@ test file-missing {a missing file fails} -body {
 
 test file-truncated {a row cut off fails} -body {
   wave::read_table [file join $cases clock_truncated.txt]
-} -returnCodes error -match glob -result {*fields, not 2}
+} -returnCodes error -match glob -result {*is truncated: its last line has no newline}
+
+test file-nan {a nan in place of a number fails} -body {
+  wave::read_table [file join $cases trim_garbled_nan.txt]
+} -returnCodes error -match glob -result {*'nan' is not a number}
 
 test file-garbled {a word in place of a number fails} -body {
   wave::read_table [file join $cases clock_garbled.txt]
