@@ -7,7 +7,7 @@ COSIM := build/cosim/lintock_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
-.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch clean
+.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch model_records model_trim clean
 all: netlist layout cosim synth
 
 netlist: $(NETLISTS)
@@ -70,6 +70,15 @@ crossings: all
 trim_mismatch: all
 	signoff sim $(SWEEPS) trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long
 	signoff sim $(SWEEPS) trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/trim_short
+
+# the model's records of at least 2,000 intervals in lock with decision noise, at each corner, and its
+# trim search with the ramp interval 5% long at ss and 5% short at ff
+model_records: all
+	signoff sim $(SWEEPS) model_records --corner tt,ss,ff -j 3 --out build/sweeps/model_records
+
+model_trim: all
+	signoff sim $(SWEEPS) model_trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/model_trim_long
+	signoff sim $(SWEEPS) model_trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/model_trim_short
 
 # picture of the drawn core for the documents, committed with its generator
 doc/lintock_core.png: build/layout/lintock_core.mag doc/plot_layout.py

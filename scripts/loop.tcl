@@ -11,6 +11,8 @@ namespace eval loop {
   variable typical_code 18
   # a ramp interval put off by the bench for the trim runs outside CI: none, long or short
   variable interval_error ""
+  # the pump sink's diode gate in the core's extraction
+  variable sink_gate xcore.xpump_ndiode
 }
 
 proc loop::need {name} {
@@ -274,16 +276,27 @@ proc loop::vctrl_for {curve frequency} {
 }
 
 # the whole loop from VCTRL preset, for a count of intervals at the expected frequency
-proc loop::whole {name code preset intervals frequency {logic logic} {saved {}}} {
+proc loop::whole {name code preset intervals frequency {logic logic} {saved {}} {settled 0}} {
   variable periods
   set stop [expr {$intervals * $periods / $frequency}]
   set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}$saved]
-  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] [enable 0.5e-9] \
+
+  # from rest, or settled: from an operating point with EN high, then EN low for 0.5 ns to clear the
+  # logic and stop the ring, so that every bias line, the pump sink's slow gate too, starts settled
+  if {$settled} {
+    set start [join [list \
+      "ven en_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.5n 0 1.55n {vdd})" \
+      "xdrive_en en_in vss vss vddtb vddtb en sky130_fd_sc_hd__buf_2"] "\n"]
+    set analysis "tran 20p $stop 0 100p"
+  } else {
+    set start [enable 0.5e-9]
+    set analysis "tran 20p $stop 0 100p uic"
+  }
+  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] $start \
     "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
     [error_lines xdut.vref xdut.xcore.iramp] \
     ".ic v(xdut.vctrl)=$preset" ".save $saved" \
-    ".control" "set wr_singlescale" "set wr_vecnames" \
-    "tran 20p $stop 0 100p uic" \
+    ".control" "set wr_singlescale" "set wr_vecnames" $analysis \
     "wrdata [file join [need SIGNOFF_DIR] $name.txt] $saved" ".endc"]
   run $name [join $lines "\n"]
   return [wave::read_table [file join [need SIGNOFF_DIR] $name.txt]]
@@ -334,4 +347,191 @@ proc loop::whole_at {name code intervals {logic logic} {saved {}}} {
 
 proc loop::lock_at {name code intervals} {
   return [locked [whole_at $name $code $intervals]]
+}
+
+# the ring's curve in one run: VCTRL climbs a staircase of levels after the bias lines settle, and
+# each level's frequency comes from four whole periods near the end of its step
+proc loop::vco_staircase {code levels} {
+  set settle 400e-9
+  set step 150e-9
+  set points "0 [lindex $levels 0]"
+  set index 0
+  foreach level $levels {
+    set begin [expr {$settle + $index * $step}]
+    if {$index} { lappend points $begin [lindex $levels [expr {$index - 1}]] [expr {$begin + 100e-12}] $level }
+    incr index
+  }
+  set stop [expr {$settle + $index * $step}]
+  set lines [list [preamble "vco staircase"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
+    "xramp_load vdd iramp vss sky130_fd_pr__res_high_po w=0.69 l=20" \
+    "xvco vctrl pbias en clk vdd vss lintock_vco" \
+    "vctrl vctrl_src 0 pwl($points)" "rctrl vctrl_src vctrl 10k" ".save v(clk)" ".control" \
+    "tran 20p $stop 0 100p"]
+  set index 0
+  foreach level $levels {
+    set late [expr {$settle + $index * $step + 40e-9}]
+    incr index
+    lappend lines "meas tran first$index when v(clk)=0.9 rise=1 td=$late" \
+      "meas tran last$index when v(clk)=0.9 rise=5 td=$late" \
+      "let f$index = 4 / (last$index - first$index)" "print f$index"
+  }
+  lappend lines ".endc"
+  set output [run vco_staircase [join $lines "\n"]]
+  set curve {}
+  set index 0
+  foreach level $levels {
+    incr index
+    lappend curve $level [value $output f$index]
+  }
+  return $curve
+}
+
+# the pump's steps at a VCTRL: up and down pulses of one and two periods, each read as the change of
+# VCTRL less the drift before it, give the charge per second of pulse and the charge of each edge pair.
+# The sink's diode gate carries about 9 pF on a replica current of a few uA and takes 2.5 us from
+# enable to settle, so the pulses start after 3 us; its settled level is returned for other runs.
+proc loop::pump_steps {code vctrl period} {
+  variable sink_gate
+  set settle 3e-6
+  set gap 100e-9
+  set widths [list $period [expr {2 * $period}]]
+  set pulses {}
+  set time $settle
+  foreach width $widths {
+    foreach direction {up dn} {
+      lappend pulses $direction $time $width
+      set time [expr {$time + $gap}]
+    }
+  }
+  set stop $time
+
+  set sources {}
+  foreach direction {up dn} {
+    set points "0 0"
+    foreach {name start width} $pulses {
+      if {$name ne $direction} continue
+      lappend points $start 0 [expr {$start + 50e-12}] {{vdd}} [expr {$start + $width}] {{vdd}} [expr {$start + $width + 50e-12}] 0
+    }
+    lappend sources "v$direction ${direction}_in 0 pwl([join $points])" \
+      "xdrive_$direction ${direction}_in vss vss vddtb vddtb $direction sky130_fd_sc_hd__buf_2"
+  }
+  set lines [list [preamble "pump steps"] [kit_cells] [trim_pins $code] [enable 0.5e-9] {*}$sources \
+    "vrstb rstb vss 0" "vhold hold vddtb 0" "vcmp cmp vss 0" \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd vss lintock_core" \
+    "cw_vref vref vss 12f" "cw_vctrl vctrl vss 10f" \
+    "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
+    ".ic v(vctrl)=$vctrl" ".save v(vctrl) v($sink_gate)" ".control" "tran 50p $stop 0 1n uic" \
+    "meas tran sink_gate find v($sink_gate) at=[expr {$settle - 5e-9}]" \
+    "meas tran drift_from find v(vctrl) at=[expr {$settle - 50e-9}]" \
+    "meas tran drift_to find v(vctrl) at=[expr {$settle - 5e-9}]" \
+    "let drift = (drift_to - drift_from) / 45e-9" "print drift"]
+  set index 0
+  foreach {name start width} $pulses {
+    incr index
+    set after [expr {$start + $gap - 5e-9}]
+    lappend lines "meas tran before$index find v(vctrl) at=[expr {$start - 5e-9}]" \
+      "meas tran after$index find v(vctrl) at=$after" \
+      "let step$index = after$index - before$index - drift * [expr {$gap}]" "print step$index"
+  }
+  lappend lines ".endc"
+  set output [run pump_steps [join $lines "\n"]]
+  lassign [lmap index {1 2 3 4} { value $output step$index }] up_short dn_short up_long dn_long
+  if {$up_short <= 0 || $up_long <= $up_short || $dn_short >= 0 || $dn_long >= $dn_short} {
+    error "the pump's steps do not grow with the pulse: up $up_short $up_long, down $dn_short $dn_long"
+  }
+  set span [expr {[lindex $widths 1] - [lindex $widths 0]}]
+  set up_rate [expr {($up_long - $up_short) / $span}]
+  set down_rate [expr {($dn_short - $dn_long) / $span}]
+  return [dict create sink_gate [value $output sink_gate] up_rate $up_rate up_offset [expr {$up_short - $up_rate * $period}] \
+    down_rate $down_rate down_offset [expr {-$dn_short - $down_rate * $period}] \
+    up_step $up_short down_step [expr {-$dn_short}]]
+}
+
+# the ramp interval at balance in the loop's own surroundings: the ring and the logic run and the
+# comparator decides every interval, but VCTRL is driven through a small resistor along a slow sweep
+# in place of the pump, so the ramp shortens by a fixed fraction each interval; the balance lies
+# between the last interval decided long (pump up) and the first decided short
+proc loop::balance_swept {code curve estimate span intervals} {
+  variable periods
+  set settle 500e-9
+  set slow [expr {16.0 / ($estimate * (1 + $span))}]
+  set fast [expr {16.0 / ($estimate * (1 - $span))}]
+  set from [vctrl_for $curve $slow]
+  set to [vctrl_for $curve $fast]
+  set sweep_start [expr {$settle + $periods / $slow}]
+  set stop [expr {$sweep_start + $intervals * $periods * $estimate / 16.0}]
+  set saved {v(rstb) v(hold) v(up) v(dn)}
+  set lines [list [preamble "ramp interval at balance, swept"] [kit_cells] [trim_pins $code] [logic] [enable 0.5e-9] \
+    "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
+    [error_lines xdut.vref xdut.xcore.iramp] \
+    "vsweep sweep 0 pwl(0 $from $sweep_start $from $stop $to)" "rsweep sweep xdut.vctrl 100" \
+    ".save $saved" ".control" "set wr_singlescale" "set wr_vecnames" \
+    "tran 20p $stop 0 100p" "wrdata [file join [need SIGNOFF_DIR] balance_swept.txt] $saved" ".endc"]
+  run balance_swept [join $lines "\n"]
+  set table [wave::read_table [file join [need SIGNOFF_DIR] balance_swept.txt]]
+  set times [dict get $table time]
+  set starts [wave::crossings $times [dict get $table v(rstb)] 0.9 rise]
+  set holds [wave::crossings $times [dict get $table v(hold)] 0.9 rise]
+  set ups [wave::crossings $times [dict get $table v(up)] 0.9 rise]
+  set downs [wave::crossings $times [dict get $table v(dn)] 0.9 rise]
+
+  # each interval's ramp, from RSTB rising to HOLD rising, and its decision, the pump pulse after it
+  set ramps {}
+  foreach start $starts {
+    if {$start < $sweep_start} continue
+    set hold [lsearch -inline -real -sorted -bisect $holds [expr {$start + $estimate * 1.2}]]
+    set pulse {}
+    foreach kind {up down} edges [list $ups $downs] {
+      foreach edge $edges { if {$edge > $hold && $edge < $hold + 4 * $estimate / 16.0} { set pulse $kind } }
+    }
+    if {$hold eq {} || $hold <= $start || $pulse eq {}} continue
+    lappend ramps [expr {$hold - $start}] $pulse
+  }
+  set last_up {}
+  set first_down {}
+  foreach {ramp pulse} $ramps {
+    if {$pulse eq "up"} { set last_up $ramp; set first_down {} }
+    if {$pulse eq "down" && $first_down eq {} && $last_up ne {}} { set first_down $ramp }
+  }
+  if {$last_up eq {} || $first_down eq {}} { error "the decision does not turn from up to down in the sweep: $ramps" }
+  puts [format "swept ramps and decisions: %s" [join [lmap {ramp pulse} $ramps { format "%.3f %s" [expr {$ramp * 1e9}] $pulse }] ", "]]
+  return [expr {($last_up + $first_down) / 2.0}]
+}
+
+# the decision noise as rms ramp interval, an estimate from .noise because ngspice has no periodic
+# noise analysis: the ramp current's noise integrated over the ramp, the noise on VREF that the sample
+# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end; the comparator's
+# own noise and the correlation between the ramp current and VREF are left out
+proc loop::decision_noise {code interval} {
+  set boltzmann 1.380649e-23
+  set capacitance [dict get [passives] capacitance]
+  set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
+  set lines [list [preamble "decision noise"] [trim_pins $code] \
+    "ven en 0 {vdd}" \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
+    "cw_vref vref vss 12f" \
+    "vmid mid 0 {0.5 * vdd}" "vsense mid iramp 0" "hsense current 0 vsense 1" \
+    ".control" "op" "let ramp_current = i(vsense)" "print ramp_current" \
+    "noise v(current) vdd dec 20 1k 10g" "setplot noise1" \
+    "let window = (sin(pi * frequency * $interval) / (pi * frequency))^2" \
+    "let current_part = onoise_spectrum^2 * window" \
+    "let current_variance = integ(current_part)" \
+    "let current_rms = sqrt(current_variance\[length(current_variance) - 1\])" "print current_rms" \
+    "setplot const" "noise v(vref) vdd dec 20 1k 10g" "setplot noise3" \
+    "let vref_variance = integ(onoise_spectrum^2)" \
+    "let vref_rms = sqrt(vref_variance\[length(vref_variance) - 1\])" "print vref_rms" ".endc"]
+  set output [run decision_noise [join $lines "\n"]]
+  set current [value $output current_rms]
+  set reference [value $output vref_rms]
+  set ramp [expr {$current / $capacitance}]
+  set switches [expr {sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
+  set total [expr {sqrt($ramp ** 2 + $reference ** 2 + $switches ** 2)}]
+  set slope [expr {abs([value $output ramp_current]) / $capacitance}]
+  puts [format "decision noise: ramp current %.1f uV, VREF %.1f uV, reset and sample kT/C %.1f uV, %.1f uV in all over %.3f mV/ns" \
+    [expr {$ramp * 1e6}] [expr {$reference * 1e6}] [expr {$switches * 1e6}] [expr {$total * 1e6}] [expr {$slope * 1e-6}]]
+  return [expr {$total / $slope}]
 }

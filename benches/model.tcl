@@ -1,0 +1,130 @@
+# the model at the corner: its figures from block runs, its lock from a discharged pump capacitor, and
+# its locked frequency against a short transistor run of the whole loop started where the model locked
+
+source [file join [file dirname [info script]] .. scripts loop.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
+source [file join [file dirname [info script]] .. scripts trim_code.tcl]
+
+# with no argument the bench gives its two figures; outside CI, "records" runs long records in lock
+# with decision noise, and "trim long" or "trim short" runs the trim search with the ramp interval
+# put 5% long or short
+set mode [lindex $argv 0]
+if {$mode ni {"" records trim}} { error "no mode '$mode': use records or trim long|short" }
+set folder [loop::need SIGNOFF_DIR]
+set vdd [loop::need SIGNOFF_VDD]
+set levels {0 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0}
+
+# block runs at a code: the ramp interval at balance, the ring's curve and the pump's steps near lock
+proc blocks {code interval {curve {}}} {
+  if {$curve eq {}} { set curve [loop::vco_staircase $code $::levels] }
+  set vctrl [loop::vctrl_for $curve [expr {16.0 / $interval}]]
+  set pump [loop::pump_steps $code $vctrl [expr {$interval / 16.0}]]
+  puts [format "code %d: interval at balance %.3f ns, floor %.2f MHz, VCTRL near lock %.4f V" \
+    $code [expr {$interval * 1e9}] [expr {[lindex $curve 1] / 1e6}] $vctrl]
+  puts [format "code %d: pump steps up %.4f mV, down %.4f mV over one period" \
+    $code [expr {[dict get $pump up_step] * 1e3}] [expr {[dict get $pump down_step] * 1e3}]]
+  return [dict create interval $interval curve $curve {*}[dict filter $pump key *_rate *_offset sink_gate]]
+}
+
+# the model from VCTRL = 0, noiseless, until 100 intervals after LOCK
+proc lock_from_discharge {name parameters} {
+  set parameters [dict remove $parameters sink_gate]
+  dict set parameters vctrl_max $::vdd
+  dict set parameters noise 0
+  dict set parameters seed 1
+  dict set parameters intervals 20000
+  dict set parameters after_lock 100
+  dict set parameters enable 100e-9
+  set result [model::run $parameters [file join $::folder $name]]
+  puts [format "%s: model locks at %.4f MHz, VCTRL %.4f V, within 1%% after %.2f us" $name \
+    [expr {[dict get $result f] / 1e6}] [dict get $result vctrl] [expr {[dict get $result lock_s] * 1e6}]]
+  return $result
+}
+
+# kit R and C, and the ramp interval at balance as the comparator decides it with the ring and the
+# logic running; the held voltages give the first estimate, which can be 1% off
+set code $loop::typical_code
+set passives [loop::passives]
+set ohms [loop::resistance $passives $code]
+set farads [dict get $passives capacitance]
+set estimate [loop::balance_interval $code]
+set curve [loop::vco_staircase $code $levels]
+set interval [loop::balance_swept $code $curve $estimate 0.015 16]
+puts [format "kit R %.3f kOhm at code %d, C %.4f pF, m 1: interval at balance %.4f R*C (%.3f ns; %.3f ns from the held voltages)" \
+  [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}] [expr {$interval / ($ohms * $farads)}] \
+  [expr {$interval * 1e9}] [expr {$estimate * 1e9}]]
+
+set blocks [blocks $code $interval $curve]
+
+# records in lock with decision noise
+if {$mode eq "records"} {
+  set noise [loop::decision_noise $code $interval]
+  set parameters [dict merge [dict remove $blocks sink_gate] [dict create vctrl_max $vdd noise $noise seed 1 \
+    intervals 40000 after_lock 2100 window 2000 enable 100e-9]]
+  set result [model::run $parameters [file join $folder records]]
+  puts [format "decision_noise_ns = %.4f" [expr {$noise * 1e9}]]
+  puts [format "lock_us = %.2f" [expr {[dict get $result lock_s] * 1e6}]]
+  puts [format "spread_pct = %.4f" [dict get $result spread_pct]]
+  puts [format "lock_falls = %d" [dict get $result lock_falls]]
+  exit
+}
+
+# the trim search on the model: CLK at the typical code read by the production trim procedure, then
+# the chosen code, whose interval follows the held-voltage estimates of the two codes
+if {$mode eq "trim"} {
+  set error [lindex $argv 1]
+  if {$error ni {long short}} { error "the trim search needs long or short" }
+  set factor [expr {$error eq "long" ? 1.05 : 0.95}]
+  set first [lock_from_discharge trim_first [dict replace $blocks interval [expr {$interval * $factor}]]]
+  set settled [expr {[llength [dict get $first intervals]] - 64}]
+  set parameters [dict merge [dict remove $blocks sink_gate] [dict create interval [expr {$interval * $factor}] \
+    vctrl_max $vdd noise 0 seed 1 intervals [expr {$settled + 40}] enable 100e-9 wave [list $settled 32]]]
+  set result [model::run $parameters [file join $folder trim_wave]]
+  set reading [trim::from_file [dict get $result wave] -code $code]
+  set chosen [dict get $reading code]
+  puts [format "CLK at code %d: %.4f MHz, code %d chosen (fractional %.3f)" $code \
+    [expr {[dict get $reading frequency] / 1e6}] $chosen [dict get $reading fractional]]
+  set scaled [expr {$interval * $factor * [loop::balance_interval $chosen {} balance_chosen] / $estimate}]
+  set result [lock_from_discharge trimmed [blocks $chosen $scaled]]
+  puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
+  puts [format "code = %d" $chosen]
+  exit
+}
+
+set typical [lock_from_discharge typical $blocks]
+
+# the transistors from the model's VCTRL at lock, every bias line settled; whole intervals that start
+# before the ring and the held nodes have settled are left out, and the next 16 averaged
+set settled 300e-9
+set expected [dict get $typical f]
+set count [expr {int(ceil($settled * $expected / $loop::periods)) + 18}]
+set sink xdut.$loop::sink_gate
+set table [loop::whole agreement $code [dict get $typical vctrl] $count $expected logic [list v($sink)] 1]
+set gate [dict get $table v($sink)]
+puts [format "sink gate %.4f V in the pump's run, %.4f V at the first interval counted, %.4f V at the end" \
+  [dict get $blocks sink_gate] [lindex $gate [lsearch -real -sorted -bisect [dict get $table time] $settled]] [lindex $gate end]]
+set starts [wave::crossings [dict get $table time] [dict get $table v(rstb)] 0.9 rise]
+set frequencies {}
+foreach start [lrange $starts 0 end-1] frequency [wave::interval_frequencies $starts $loop::periods] {
+  if {$start >= $settled && [llength $frequencies] < 16} { lappend frequencies $frequency }
+}
+if {[llength $frequencies] < 16} { error "the transistor run holds [llength $frequencies] whole intervals after the bias settled, not 16" }
+set transistors [model::mean $frequencies]
+puts [format "transistors: %.4f MHz over 16 intervals from VCTRL %.4f V (spread %.3f%%)" \
+  [expr {$transistors / 1e6}] [dict get $typical vctrl] [wave::spread_pct $frequencies]]
+
+# the code that this process trims to at 1.8 V and 27 C, from the interval at balance there
+set trimmed_estimate [loop::balance_interval $code {vdd 1.8 temp 27} trim_point]
+set choice [trim::choose [expr {16.0 / $trimmed_estimate}] $code]
+set trimmed [dict get $choice code]
+puts [format "trim point: %.3f MHz at code %d, so code %d" [expr {16e-6 / $trimmed_estimate}] $code $trimmed]
+
+set lock_us [expr {[dict get $typical lock_s] * 1e6}]
+if {$trimmed != $code} {
+  set scaled [expr {$interval * [loop::balance_interval $trimmed {} balance_trimmed] / $estimate}]
+  set result [lock_from_discharge trimmed [blocks $trimmed $scaled]]
+  set lock_us [expr {max($lock_us, [dict get $result lock_s] * 1e6)}]
+}
+
+puts [format "lock_us = %.2f" $lock_us]
+puts [format "agreement_pct = %.4f" [expr {abs([dict get $typical f] / $transistors - 1) * 100}]]
