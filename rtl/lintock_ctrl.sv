@@ -42,10 +42,18 @@ module lintock_ctrl (
     else if (run) period <= period_next;
   end
 
+  // decision flag
+  // high through each reset period that follows a compare, so the edge into the pump period takes the
+  // decision; it is registered a period early to keep the period decode off the lock detector's enables
+  logic decide;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) decide <= 1'b0;
+    else decide <= run && period == 5'(ComparePeriod);
+  end
+
   // phase outputs
   // registered from the next period, so every switch sees one clean edge
-  logic compared;
-
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       rstb <= 1'b0;
@@ -57,37 +65,33 @@ module lintock_ctrl (
       rstb <= !(period_next == 5'(ResetPeriod) || period_next == 5'(PumpPeriod));
       hold <= period_next >= 5'(HoldPeriod);
       cmp  <= period_next == 5'(ComparePeriod);
-      up   <= period_next == 5'(PumpPeriod) && compared && dec;
-      dn   <= period_next == 5'(PumpPeriod) && compared && !dec;
+      up   <= decide && dec;
+      dn   <= decide && !dec;
     end
   end
 
-  // a decision exists only after the first compare since release
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) compared <= 1'b0;
-    else if (run && period == 5'(ComparePeriod)) compared <= 1'b1;
-  end
-
   // lock detector
-  logic       decide;
-  logic       last_dec;
-  logic       have_last;
+  // the previous decision is kept one-hot, both low before the first, so that DEC alone selects
+  // whether this decision alternates
+  logic       last_high;
+  logic       last_low;
+  logic       alternates;
   logic [3:0] alternations;
   logic [2:0] same_run;
 
-  assign decide = run && compared && period_next == 5'(PumpPeriod);
+  assign alternates = dec ? last_low : last_high;
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      last_dec     <= 1'b0;
-      have_last    <= 1'b0;
+      last_high    <= 1'b0;
+      last_low     <= 1'b0;
       alternations <= 4'd0;
       same_run     <= 3'd0;
       lock         <= 1'b0;
     end else if (decide) begin
-      last_dec  <= dec;
-      have_last <= 1'b1;
-      if (have_last && dec != last_dec) begin
+      last_high <= dec;
+      last_low  <= !dec;
+      if (alternates) begin
         same_run <= 3'd1;
         if (alternations != 4'(LockRise)) alternations <= alternations + 4'd1;
         if (alternations == 4'(LockRise - 1)) lock <= 1'b1;
