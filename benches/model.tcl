@@ -19,6 +19,7 @@ proc blocks {code interval {curve {}}} {
   if {$curve eq {}} { set curve [loop::vco_staircase $code $::levels] }
   set vctrl [loop::vctrl_for $curve [expr {16.0 / $interval}]]
   set pump [loop::pump_steps $code $vctrl [expr {$interval / 16.0}]]
+  puts "code $code: vco curve [join [lmap {level frequency} $curve { format "%g %.4f" $level [expr {$frequency / 1e6}] }]]"
   puts [format "code %d: interval at balance %.3f ns, floor %.2f MHz, VCTRL near lock %.4f V" \
     $code [expr {$interval * 1e9}] [expr {[lindex $curve 1] / 1e6}] $vctrl]
   puts [format "code %d: pump steps up %.4f mV, down %.4f mV over one period" \

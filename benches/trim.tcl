@@ -13,7 +13,7 @@ if {[llength $argv]} {
 }
 
 set first $loop::typical_code
-set table [loop::whole_at typical $first 48 logic {v(clk)}]
+set table [loop::whole_at typical $first 48 logic {v(clk)} 1]
 set loop_result [loop::locked $table]
 puts [format "typical code %d runs at %.4f MHz over its intervals in lock" $first [expr {[dict get $loop_result f] / 1e6}]]
 
@@ -28,6 +28,6 @@ if {![dict get $reading inside]} { puts "the target lies outside the trim range"
 set chosen [dict get $reading code]
 puts [format "code %d chosen, %.3f MHz predicted" $chosen [expr {[dict get $reading predicted] / 1e6}]]
 
-set result [loop::lock_at trimmed $chosen 48]
+set result [loop::lock_at trimmed $chosen 48 1]
 puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
 puts [format "code = %.3f" [dict get $reading fractional]]

@@ -331,7 +331,7 @@ proc loop::locked {table {after_lock 16}} {
 
 # the loop at a code for a count of intervals, preset from the ring's curve at the frequency that the
 # ramp interval at balance gives
-proc loop::whole_at {name code intervals {logic logic} {saved {}}} {
+proc loop::whole_at {name code intervals {logic logic} {saved {}} {settled 0}} {
   set expected [expr {16.0 / [balance_interval $code]}]
   set curve [vco_curve $code {0.15 0.45 0.75}]
 
@@ -342,11 +342,11 @@ proc loop::whole_at {name code intervals {logic logic} {saved {}}} {
   foreach level [lsort -real [dict keys $points]] { lappend curve $level [dict get $points $level] }
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
-  return [whole $name $code $preset $intervals $expected $logic $saved]
+  return [whole $name $code $preset $intervals $expected $logic $saved $settled]
 }
 
-proc loop::lock_at {name code intervals} {
-  return [locked [whole_at $name $code $intervals]]
+proc loop::lock_at {name code intervals {settled 0}} {
+  return [locked [whole_at $name $code $intervals logic {} $settled]]
 }
 
 # the ring's curve in one run: VCTRL climbs a staircase of levels after the bias lines settle, and
@@ -503,10 +503,13 @@ proc loop::balance_swept {code curve estimate span intervals} {
 
 # the decision noise as rms ramp interval, an estimate from .noise because ngspice has no periodic
 # noise analysis: the ramp current's noise integrated over the ramp, the noise on VREF that the sample
-# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end; the comparator's
-# own noise and the correlation between the ramp current and VREF are left out
+# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end. Noise slower than
+# twenty intervals is left out, because the loop follows it as a wander of the locked frequency rather
+# than deciding on it; so are the comparator's own noise and the correlation of ramp current and VREF.
 proc loop::decision_noise {code interval} {
+  variable periods
   set boltzmann 1.380649e-23
+  set lowest [expr {16.0 / $interval / $periods / 20}]
   set capacitance [dict get [passives] capacitance]
   set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
   set lines [list [preamble "decision noise"] [trim_pins $code] \
@@ -515,13 +518,14 @@ proc loop::decision_noise {code interval} {
     "xref vref iramp nbias pbias en vdd vss lintock_ref" \
     "cw_vref vref vss 12f" \
     "vmid mid 0 {0.5 * vdd}" "vsense mid iramp 0" "hsense current 0 vsense 1" \
+    "vinput input 0 dc 0 ac 1" "rinput input 0 1k" \
     ".control" "op" "let ramp_current = i(vsense)" "print ramp_current" \
-    "noise v(current) vdd dec 20 1k 10g" "setplot noise1" \
+    "noise v(current) vinput dec 20 $lowest 10g" "setplot noise1" \
     "let window = (sin(pi * frequency * $interval) / (pi * frequency))^2" \
     "let current_part = onoise_spectrum^2 * window" \
     "let current_variance = integ(current_part)" \
     "let current_rms = sqrt(current_variance\[length(current_variance) - 1\])" "print current_rms" \
-    "setplot const" "noise v(vref) vdd dec 20 1k 10g" "setplot noise3" \
+    "setplot const" "noise v(vref) vinput dec 20 $lowest 10g" "setplot noise3" \
     "let vref_variance = integ(onoise_spectrum^2)" \
     "let vref_rms = sqrt(vref_variance\[length(vref_variance) - 1\])" "print vref_rms" ".endc"]
   set output [run decision_noise [join $lines "\n"]]
