@@ -57,16 +57,26 @@ puts [format "kit R %.3f kOhm at code %d, C %.4f pF, m 1: interval at balance %.
 
 set blocks [blocks $code $interval $curve]
 
-# records in lock with decision noise
+# records in lock with decision noise: five seeds at the estimate, and five at 1.5 times it, which
+# stands for the comparator's own noise that the estimate leaves out
 if {$mode eq "records"} {
   set noise [loop::decision_noise $code $interval]
-  set parameters [dict merge [dict remove $blocks sink_gate] [dict create vctrl_max $vdd noise $noise seed 1 \
-    intervals 40000 after_lock 2100 window 2000 enable 100e-9]]
-  set result [model::run $parameters [file join $folder records]]
   puts [format "decision_noise_ns = %.4f" [expr {$noise * 1e9}]]
-  puts [format "lock_us = %.2f" [expr {[dict get $result lock_s] * 1e6}]]
-  puts [format "spread_pct = %.4f" [dict get $result spread_pct]]
-  puts [format "lock_falls = %d" [dict get $result lock_falls]]
+  foreach scale {1 1.5} suffix {"" _scaled} {
+    set spreads {}
+    set falls 0
+    foreach seed {1 2 3 4 5} {
+      set parameters [dict merge [dict remove $blocks sink_gate] [dict create vctrl_max $vdd \
+        noise [expr {$scale * $noise}] seed $seed intervals 40000 after_lock 2100 window 2000 enable 100e-9]]
+      set result [model::run $parameters [file join $folder records_${scale}_$seed]]
+      lappend spreads [dict get $result spread_pct]
+      incr falls [dict get $result lock_falls]
+      puts [format "noise x%s, seed %d: spread %.4f%%, %d LOCK falls, lock within 1%% after %.2f us" $scale $seed \
+        [dict get $result spread_pct] [dict get $result lock_falls] [expr {[dict get $result lock_s] * 1e6}]]
+    }
+    puts [format "spread%s_pct = %.4f" $suffix [tcl::mathfunc::max {*}$spreads]]
+    puts "lock_falls$suffix = $falls"
+  }
   exit
 }
 
@@ -94,25 +104,41 @@ if {$mode eq "trim"} {
 
 set typical [lock_from_discharge typical $blocks]
 
-# the transistors from the model's VCTRL at lock, every bias line settled; whole intervals that start
-# before the ring and the held nodes have settled are left out, and the next 16 averaged
+# the transistors from the model's VCTRL at lock, every bias line settled. The loop walks one step
+# an interval from wherever it starts, so the 16 whole intervals averaged begin at the first reversal
+# of the pump's direction, where its own limit cycle starts; a start more than 14 steps from it, as
+# from a model whose VCTRL or interval is off, leaves too few intervals and fails the bench.
 set settled 300e-9
 set expected [dict get $typical f]
-set count [expr {int(ceil($settled * $expected / $loop::periods)) + 18}]
+set count [expr {int(ceil($settled * $expected / $loop::periods)) + 32}]
 set sink xdut.$loop::sink_gate
 set table [loop::whole agreement $code [dict get $typical vctrl] $count $expected logic [list v($sink)] 1]
+set times [dict get $table time]
 set gate [dict get $table v($sink)]
-puts [format "sink gate %.4f V in the pump's run, %.4f V at the first interval counted, %.4f V at the end" \
-  [dict get $blocks sink_gate] [lindex $gate [lsearch -real -sorted -bisect [dict get $table time] $settled]] [lindex $gate end]]
-set starts [wave::crossings [dict get $table time] [dict get $table v(rstb)] 0.9 rise]
-set frequencies {}
-foreach start [lrange $starts 0 end-1] frequency [wave::interval_frequencies $starts $loop::periods] {
-  if {$start >= $settled && [llength $frequencies] < 16} { lappend frequencies $frequency }
+puts [format "sink gate %.4f V in the pump's run, %.4f V at %.0f ns, %.4f V at the end" [dict get $blocks sink_gate] \
+  [lindex $gate [lsearch -real -sorted -bisect $times $settled]] [expr {$settled * 1e9}] [lindex $gate end]]
+
+set starts {}
+foreach start [wave::crossings $times [dict get $table v(rstb)] 0.9 rise] {
+  if {$start >= $settled} { lappend starts $start }
 }
-if {[llength $frequencies] < 16} { error "the transistor run holds [llength $frequencies] whole intervals after the bias settled, not 16" }
-set transistors [model::mean $frequencies]
-puts [format "transistors: %.4f MHz over 16 intervals from VCTRL %.4f V (spread %.3f%%)" \
-  [expr {$transistors / 1e6}] [dict get $typical vctrl] [wave::spread_pct $frequencies]]
+set frequencies [wave::interval_frequencies $starts $loop::periods]
+set controls [lmap start $starts { lindex [dict get $table v(xdut.vctrl)] [lsearch -real -sorted -bisect $times $start] }]
+set reversal {}
+for {set index 2} {$index < [llength $controls]} {incr index} {
+  set before [expr {[lindex $controls [expr {$index - 1}]] - [lindex $controls [expr {$index - 2}]]}]
+  set after [expr {[lindex $controls $index] - [lindex $controls [expr {$index - 1}]]}]
+  if {$before * $after < 0} { set reversal [expr {$index - 1}]; break }
+}
+if {$reversal eq {} || $reversal + 16 > [llength $frequencies]} {
+  error "the transistor loop did not reach its limit cycle with 16 whole intervals to spare in $count intervals from the model's VCTRL"
+}
+set cycle [lrange $frequencies $reversal [expr {$reversal + 15}]]
+set transistors [model::mean $cycle]
+set transistor_vctrl [model::mean [lrange $controls $reversal [expr {$reversal + 15}]]]
+puts [format "transistors: %.4f MHz over 16 intervals from the first reversal, %d intervals after the start (spread %.3f%%)" \
+  [expr {$transistors / 1e6}] $reversal [wave::spread_pct $cycle]]
+puts [format "VCTRL at lock: model %.4f V, transistors %.4f V" [dict get $typical vctrl] $transistor_vctrl]
 
 # the code that this process trims to at 1.8 V and 27 C, from the interval at balance there
 set trimmed_estimate [loop::balance_interval $code {vdd 1.8 temp 27} trim_point]

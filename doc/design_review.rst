@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, with hand
 calculation from the PDK's model values and no simulation. A second review later added five cases,
-and a review of the layout and model plan four more.
+a review of the layout and model plan four more, and a review of the model, the flow and the changed
+benches six more, worked with runs of the model and of ngspice.
 Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it.
 Where that test belongs to a part not built yet, the part is named and stands in signoff/pending.
 
@@ -158,3 +159,64 @@ Review of the layout and model plan
      - Faults in drawn cells patch their layout script and rebuild with make layout.
      - the layout fault of signoff/lintock_core.toml (the pump's up and down lines swapped in the
        core's channel), caught by LVS.
+
+Review of the model, the flow and the changed benches
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The agreement run averaged the 16 intervals from 300 ns after its start, while the loop walks one
+       step an interval from wherever it starts (the 0.5 ns EN pulse alone moves VCTRL by 3 to 6 steps).
+       Started where a model with a 1% long interval would lock, the run read 99.05 MHz against 99.82
+       MHz in lock, so agreement_pct read 0.19% for a 0.96% error and passed.
+     - high
+     - The 16 intervals averaged now begin at the first reversal of the pump's direction, and a run
+       that does not reach it with 16 intervals to spare fails the bench. The bench prints the model's
+       and the transistors' VCTRL at lock side by side.
+     - model bench at tt, ss and ff (agreement 0.02% at tt, against 0.11% before the fix).
+   * - 2
+     - The model's locked frequency follows its interval at balance, which comes from a transistor
+       run, so agreement_pct cannot see the pump steps, the curve or the floor that set lock_us.
+     - medium
+     - The model's reference states what agreement covers; the VCTRL at lock of the model and of the
+       transistors are printed together, which the curve and pump steps set.
+     - model bench output at every corner.
+   * - 3
+     - The decision-noise estimate is 0.7 to 0.9 of a pump step, not 0.3 to 0.5, it leaves out the
+       comparator's own noise (a hand estimate of about the same size), and it left out noise from the
+       record's rate to twenty intervals, which the loop follows inside a 2,000-interval record. At 1.5
+       times the noise two of five seeds passed 0.4% at tt.
+     - medium
+     - The band now starts at the rate of a 2,000-interval record, and the records run five seeds at
+       the estimate and five at 1.5 times it. At the estimate the worst is 0.338%; at 1.5 times it is
+       0.423% (tt) with one LOCK fall at ss, recorded as a margin not shown. No design change yet.
+     - make model_records, recorded in the model's reference.
+   * - 4
+     - A stretch point that ends before LOCK prints the frequency of its last intervals: a 32-interval
+       run from 0 V at 105 C and 1.62 V read 96.43 MHz against 95.44 MHz in lock. From a settled start
+       LOCK rose with 11 intervals left.
+     - low
+     - Stretch points run 36 intervals from the settled start; the stretch row gates nothing.
+     - loop bench at the four stretch points in CI.
+   * - 5
+     - The slow corner of the logic is timed at 2.9 ns, 2.3 times tighter than the ring can run at ss
+       (147.1 MHz).
+     - low
+     - None: with the decision flag registered early the slow corner meets 2.9 ns with 0.264 ns to
+       spare, and one clock for both corners keeps the flow script short.
+     - flow bench.
+   * - 6
+     - CI's CPU time, about 171 of 180 core-minutes by estimate, was not measured.
+     - low
+     - A clean-clone run of .ci/run with its CPU time measured before landing; the bench times are in
+       the README.
+     - .ci/run on a clean clone.
+

@@ -503,13 +503,14 @@ proc loop::balance_swept {code curve estimate span intervals} {
 
 # the decision noise as rms ramp interval, an estimate from .noise because ngspice has no periodic
 # noise analysis: the ramp current's noise integrated over the ramp, the noise on VREF that the sample
-# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end. Noise slower than
-# twenty intervals is left out, because the loop follows it as a wander of the locked frequency rather
-# than deciding on it; so are the comparator's own noise and the correlation of ramp current and VREF.
+# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end. The band starts at
+# the rate of a record of 2,000 intervals; the slower part of it, which the loop follows as a wander of
+# the locked frequency, is counted as decision noise too. The comparator's own noise is left out, since
+# .noise cannot give it for a latch, and so is the correlation of the ramp current and VREF.
 proc loop::decision_noise {code interval} {
   variable periods
   set boltzmann 1.380649e-23
-  set lowest [expr {16.0 / $interval / $periods / 20}]
+  set lowest [expr {16.0 / $interval / $periods / 2000}]
   set capacitance [dict get [passives] capacitance]
   set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
   set lines [list [preamble "decision noise"] [trim_pins $code] \

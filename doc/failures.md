@@ -108,8 +108,10 @@ the kit's R·C. The trim array was scaled (unit 5.9 um, base pieces 47.82 um) so
 
 In whole-loop runs that start with every node at 0 V, the pump did not move VCTRL for the first 2 us
 (about ten intervals at ss). The gate of the sink's bottom devices (W=64 um, L=8 um, about 5 pF) charges
-from the 1 uA replica current. From enable in use this is a small share of the lock time, so the circuit
-was kept, and the whole-loop benches run 56 intervals.
+from the 1 uA replica current and settles 2.5 us after enable. From enable in use this is a small share
+of the lock time, so the circuit was kept. The loop, trim and model benches start their whole-loop runs
+from an operating point with EN high, so that the sink starts settled, and the model's pump steps are
+read after 3 us.
 
 ## Preset off by 0.8%
 
@@ -161,3 +163,36 @@ The first reference layout set its FIXED_BBOX property from the box in internal 
 Magic reads that property in lambda (10 nm), so sign-off reported four times the cell's area. The
 script now gives the outline in lambda, and each cell's area in the sign-off report is checked against
 its drawn size.
+
+## Interval at balance off the loop by up to 0.8%
+
+Taken from the held voltages of one ramp, extended along its slope, the interval at balance put the
+loop 0.80% (tt) and 0.70% (ss) faster than it locked, because the comparator's own offset and kickback
+are not in that reading and the ramp is not straight over the extension. A comparator bisection with the
+loop's phases came within 0.1% at tt and ss but stayed 0.6% off at ff, even with VCTRL at its lock level
+and the ring running beside it, because the ring disturbs the decision in step with the phases only when
+it clocks the logic. The model now takes the interval from a run of the whole loop with VCTRL swept
+through a resistor in place of the pump, which came within 0.04% of the loop's locked ramp at tt and ff.
+
+## Ring far faster than the logic was timed for
+
+With code 31 and VCTRL at VDD the ring runs at 320.6 MHz at ff and 105 C and 339.3 MHz at ff and -40 C,
+against the plan's ceiling of 200 MHz. The logic must keep counting at any frequency the ring can reach,
+or a runaway VCTRL could leave the loop stuck at the top, so the flow times the logic at 2.9 ns.
+
+## Stock synthesis too slow at ss
+
+The stock mapping sees only the typical Liberty view, and chose ripple half-adders and flip-flops with a
+set input, whose clock-to-output delay is 1.2 ns to 1.7 ns at ss, 1.60 V and -40 C, which missed a 3 ns
+clock by 2.13 ns. The flow turns off the adder map and keeps set flip-flops and cells with three or four
+p-channel devices in series out of the mapping.
+
+## Lock detector decoded from the counter in the same cycle
+
+The lock detector's enable came from the period counter through the decode of the pump period in the
+same cycle, and at ss the path from the period register through that decode into the enable
+multiplexers missed the 2.9 ns clock by 2.7 ps. The decision flag is now a flip-flop loaded in the
+compare period, which also made the record of a first compare redundant, and the previous decision is
+kept one-hot so that DEC selects whether a decision alternates without an exclusive-or. Slow-corner
+slack became +0.264 ns, and a Yosys proof with no cycle bound shows the outputs equal to the old RTL's.
+
