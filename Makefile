@@ -7,7 +7,7 @@ COSIM := build/cosim/lintock_ctrl_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
-.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch model_records model_trim clean
+.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch model_records model_trim plots clean
 all: netlist layout cosim synth
 
 netlist: $(NETLISTS)
@@ -79,6 +79,11 @@ model_records: all
 model_trim: all
 	signoff sim $(SWEEPS) model_trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/model_trim_long
 	signoff sim $(SWEEPS) model_trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/model_trim_short
+
+# the datasheet's curves from the last sign-off run of signoff/lintock.toml (make test), drawn by gnuplot
+plots: doc/plot_curves.tcl
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh doc/plot_curves.tcl build/signoff/lintock/spec doc
 
 # picture of the drawn core for the documents, committed with its generator
 doc/lintock_core.png: build/layout/lintock_core.mag doc/plot_layout.py
