@@ -43,52 +43,20 @@ up or down, and the pump capacitor voltage VCTRL steers a current-starved ring. 
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone on
-2026-12-25 (commit dbad9ec), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and
-capacitor high) and ff (1.98 V, 105 C, low). Every bench that holds lintock_core (loop, trim, extreme,
-idd, startup, ramp, core) simulates its extraction by Magic, capacitance only; the trim array and the
-ring stay schematics there. The vco and pumpbuf benches hold only schematics. Trim runs are at 1.8 V
-and 27 C at each process corner, the loop benches run the typical code 18 at every corner, and the
-extreme bench runs the code that the slow and fast dies trim to, at their own corner.
+The table of results, with each figure's source (extracted core, schematic or model) and the run
+that made it, is the datasheet's (lintock datasheet, Electrical characteristics, in doc/), with the trim
+procedure, the curves and the changes from the original. Every row of the specification is met at
+the corners of CI except the stretch row, which gates nothing and misses at 105 C because the
+resistor's temperature coefficient is not compensated.
 
-| Row | Limit | Source | tt | ss | ff |
-|---|---|---|---|---|---|
-| trimmed_frequency (MHz), fractional code | 99 to 101 | extracted core | 99.81, 18.09 | 99.98, 28.16 | 99.47, 3.07 |
-| clock_typical (MHz) | 99 to 101 | extracted core | 99.82 | | |
-| frc = f·R·C/16 | within 1.5% of tt | extracted core | 0.97183 | 0.97504 (+0.33%) | 0.96720 (-0.48%) |
-| dither, spread_pct (%) | at most 0.4 | extracted core | 0.128 | 0.083 | 0.078 |
-| lock_flag | 1 | extracted core | 1 | 1 | 1 |
-| vco_floor (MHz) | 30 to 80 | schematic | 55.8 | 43.7 | 63.0 |
-| ramp_mismatch, sigma/mean of 50 samples | at most 1.667% | extracted core | 1.13% (mean 160.1 ns) | | |
-| supply_current (mA) | at most 0.8 | extracted core | 0.196 | | |
-| startup, first_up_us | at most 2 | extracted core | 0.43 | 0.59 | 0.37 |
-| pump_buffer_stability (deg) | at least 60 | schematic | 77.5 | 79.0 | 75.3 |
-| logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | | |
-| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.88, 0.469, 1 | 3, 94.97, 0.482, 1 |
-| stretch: f over supply and temperature at tt (MHz) | 97 to 103 | extracted core | 95.39 to 102.72 | | |
-| ramp_balance of lintock_core: interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0296 | 1.0224 | 1.0320 |
-
-The loop residual is the frequency times the PDK's R·C (the res_high_po bodies in the path at the code
-and the cap_mim_m3_1 devices on the ramp node, each simulated alone at the corner) over 16. It sits near
-0.97 because the ramp interval at balance is about 3% longer than R·C, from the devices and wiring
-on the ramp node and the comparator's kickback. It moves by +0.33% (ss) and -0.48% (ff) from tt, inside
-the ±0.75% budgeted for the extracted core, which leaves at least 1.0% to the specification's ±1.5%. The stretch row misses at 105 C and the trimmed fast die
-runs near 95 MHz there, because the resistor's temperature coefficient is not compensated.
-
-The trim array's base was set on the extracted core so that the three process corners land within
-0.16 code of a whole code. A die between the corners can sit up to half a trim step from 100 MHz:
-0.77% near code 0 and 1.43% near code 31, where a step is 2.9% of R. With the ramp interval put
-off at the bench level (`make trim_mismatch` at commit 8f480e3, before the comparator's pair was
-shortened), a slow die 5.89% long trims to code 30 and runs at 99.75 MHz, and a fast die 4.99% short
-trims to code 0, the end of the range, and runs at 100.62 MHz.
-
-EN must be held low until VDD has reached 1.62 V. The model, the logic's self-checking bench, the flow,
-three of the planted faults, the trim procedure as a command and the datasheet are open and listed in
-signoff/pending.
+EN must be held low until VDD has reached 1.62 V, as the datasheet states; a power-on clear is later
+work. The second, 25 MHz range is later work too and stays in signoff/pending.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors)
 are run by `make crossings` outside CI. Every block meets its row there, and the loop locks at the
-typical code with the passives against the transistors (Crossings of the ranges, in doc/).
+typical code with the passives against the transistors (Crossings of the ranges, in doc/). The model's
+long records with decision noise and its trim search with the ramp interval put off by 5% are run by
+`make model_records` and `make model_trim` (Real-number model of the loop, in doc/).
 
 ## Layout
 
@@ -126,7 +94,11 @@ From the project's root:
 | `make layout` | runs the Magic scripts of the drawn cells into build/layout |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, into build/sweeps |
 | `make trim_mismatch` | the trim search with the ramp interval put off by about 5% at ss and at ff |
-| `make doc/lintock_core.png` | draws the core's picture for this page |
+| `make model_records` | the model's records of 2,000 intervals in lock with decision noise, five seeds at each corner |
+| `make model_trim` | the trim search on the model with the ramp interval 5% long at ss and 5% short at ff |
+| `make plots` | draws the datasheet's curves from the last `make test` (needs gnuplot, which it installs) |
+| `make doc/lintock_core.png` | draws the core's picture |
+| `tclsh scripts/trim_code.tcl FILE ?-start T?` | the production trim procedure: reads CLK from a waveform table at code 18 and prints the code nearest 100 MHz |
 
 `make test` is what CI runs, through `.ci/run`. It needs the tools below on the machine.
 
@@ -139,7 +111,8 @@ From the project's root:
 | Netgen and KLayout | LVS and DRC inside signoff; KLayout also draws the core's picture |
 | Yosys | maps the logic to sky130_fd_sc_hd |
 | Verilator | compiles the logic for d_cosim (through ngspice's vlnggen script) |
-| Icarus Verilog | the logic's reset test |
+| Icarus Verilog | the logic's reset test and self-checking bench, and the real-number model |
+| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD and OpenSTA | the logic's stock place-and-route flow and its timing at the slow and fast corners |
 | Tcl with tcllib | benches, measurement and build scripts |
 | SKY130 (sky130A) under PDK_ROOT | device models, device procedures for Magic and standard cells |
 
@@ -150,34 +123,42 @@ From the project's root:
 | xschem/ | leaf cells as xschem schematics with their symbols; the trim array is typed out by xschem/gen/trim.tcl (`make schematics`) |
 | layout/ | one Magic script per drawn cell, and lintock_core.tcl, which places and wires them |
 | spice/ | lintock_core (the core's schematic for LVS) and lintock, hand-written SPICE above the leaf cells |
-| rtl/ | lintock_ctrl, its d_cosim wrapper and its reset testbench |
-| flow/ | Yosys mapping of the logic, and the script that writes it as SPICE |
+| rtl/ | lintock_ctrl, its d_cosim wrapper, its reset testbench and self-checking bench (rtl/tb), and the real-number model of the loop (rtl/model) |
+| flow/ | Yosys mapping of the logic and the script that writes it as SPICE, and the stock OpenROAD flow script with its settings (flow/openroad) |
 | benches/ | one bench per figure: plain decks and Tcl command benches |
-| scripts/ | the Tcl that the command benches share: waveform measurement and the whole-loop decks |
+| scripts/ | the Tcl that the command benches share: waveform measurement, the whole-loop and block decks, the model's runner, and the production trim procedure |
 | signoff/ | the sign-off configurations (lintock and lintock_core), the locked limits, the pending list, and in signoff/sweeps the runs outside CI |
 | tests/ | tests of the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults |
-| doc/ | design review, design failures, crossings of the ranges, and the core's picture with its generator |
+| doc/ | datasheet, model reference, design review, design failures, crossings of the ranges, and the PNGs with their generators |
 
 ## Bench run times
 
-Wall time of one run of each bench in the `signoff run` of 2026-12-25 (commit dbad9ec), with all eight
-cores busy and one ngspice thread per run. `.ci/run` took 27.5 minutes on 8 cores and 148 core-minutes of CPU time in all.
-A repeat on a clean clone at commit 600f84a, after small changes to the benches and the core's wiring,
-took 27.7 minutes and 156 core-minutes. Every figure of the table above lay within 0.1% of its value
-there, except the dither, a spread of a few pump steps, which read 0.126%, 0.074% and 0.082%.
+`.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 24323bc took 26.2 minutes on
+8 cores and 143.8 core-minutes of CPU time in all (user 8,568 s, system 58 s, from /usr/bin/time). The
+table gives each bench's runs in the `signoff run` of that CI run. One run's time is read from the first
+and last files that the run wrote; every simulation runs on one thread, so the sum stands for the
+bench's CPU time, except the flow's, which uses two threads and took 79 s of CPU when timed alone.
 
-| Bench | Kind | Runs | Time of one run |
-|---|---|---|---|
-| loop | Tcl command: passives, ramp at balance, VCO curve, 56 intervals of the whole loop | tt, ss, ff and four supply and temperature points at tt | 5.3 to 6.3 min |
-| trim | Tcl command: two whole-loop runs of 48 intervals | tt, ss, ff at 1.8 V and 27 C | 9.8 to 10.5 min |
-| extreme | Tcl command: one whole-loop run of 56 intervals at the trimmed code | ss, ff | 5.4 to 6.2 min |
-| idd | Tcl command: 14 intervals with the logic as transistor-level kit cells | tt | 14.5 min (the longest) |
-| logic | Icarus reset test | once | under 1 s |
-| vco | deck | tt, ss, ff | 1.0 to 1.2 min |
-| ramp | deck, 10-step bisection | 50 mismatch samples at tt | 44 to 58 s |
-| startup | deck, 2.2 us from discharge | tt, ss, ff | 29 to 38 s |
-| pumpbuf | deck, AC | tt, ss, ff | under 1 s |
-| core (lintock_core) | deck, 12-step bisection, with DRC (10 s), LVS (3 s), extraction (3 s) and the layout fault (4 s) | tt, ss, ff | 60 to 64 s |
+| Bench | What one run does | Runs | Time of one run | Sum (min) |
+|---|---|---|---|---|
+| ramp | deck, 10-step bisection with mismatch | 50 samples at tt | 41 to 50 s | 37.8 |
+| loop | Tcl command: passives, ramp at balance, VCO curve, whole loop from a settled start, 48 intervals (36 at the four stretch points) | tt, ss, ff and four supply and temperature points at tt | 3.4 to 4.7 min | 27.3 |
+| trim | Tcl command: two whole-loop runs of 48 intervals, the first read by the trim procedure | tt, ss, ff at 1.8 V and 27 C | 8.4 to 9.3 min | 26.5 |
+| model | Tcl command: block runs, a swept whole-loop run, the model twice, and a transistor run for agreement | tt, ss, ff | 4.9 to 5.6 min | 15.6 |
+| extreme | Tcl command: one whole-loop run of 56 intervals at the trimmed code | ss, ff | 5.3 to 5.8 min | 11.1 |
+| idd | Tcl command: 14 intervals with the logic as transistor-level kit cells | tt | 11.0 min | 11.0 |
+| core (lintock_core) | deck, 12-step bisection | tt, ss, ff | 47 to 49 s | 2.4 |
+| vco | deck | tt, ss, ff | 41 to 47 s | 2.2 |
+| startup | deck, 2.2 us from discharge | tt, ss, ff | 26 to 33 s | 1.5 |
+| flow | stock OpenROAD flow and OpenSTA at two corners | once | 1.2 min | 1.2 |
+| logic | Icarus reset test and self-checking bench | once | under 1 s | 0.0 |
+| pumpbuf | deck, AC | tt, ss, ff | under 1 s | 0.0 |
+| benches in all | | | | 136.6 |
+
+The rest of the 143.8 core-minutes is the build (netlists, layout, Verilator, synthesis), DRC, LVS and
+extraction, and the planted faults: lintock's two took 93 s of wall time (the vco bench at three
+corners and the logic bench) and lintock_core's two 56 s (a layout build, LVS and the core bench at
+three corners).
 
 The whole-loop benches load CLK with the Liberty pin capacitance of the logic's 22 clock pins plus
 50 fF, because transistor-level flip-flops as that load made a run seven times slower. The vco bench

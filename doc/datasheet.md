@@ -1,0 +1,207 @@
+# lintock: 100 MHz self-calibrating RC oscillator for SKY130
+
+lintock is a crystal-less clock for the housekeeping and boot logic of an optical-link transceiver. It
+runs from 1.62 V to 1.98 V and from -40 C to 105 C, needs no pins beyond the supply, an enable and five
+static trim bits, and delivers a 100 MHz clock and a lock flag. Its period is calibrated against an
+on-chip resistor and MIM capacitor, so after a one-time trim at test it holds its frequency within the
+accuracy of the R·C product over process, supply and temperature.
+
+The loop follows O'Shaughnessy, "A CMOS, Self Calibrating, 100 MHz RC-Oscillator for ASIC
+Applications", section 2. A current I = Vr/R, with Vr = VDD − Vgs across the trim array R, is mirrored
+(ratio m = 1) into a 2 pF capacitor C that was precharged to VDD. After 16 periods of the ring the ramp
+is held, together with a sample of the diode's gate on an equal capacitor, and a clocked comparator
+checks one against the other. The ramp has fallen by exactly Vr only when
+
+    f = 16·m / (R·C)
+
+so gate delay, supply and Vgs cancel. Each decision moves the voltage VCTRL on an integrating charge
+pump by one step up or down, and VCTRL steers a current-starved ring with a fixed floor current. In lock
+the loop settles into a limit cycle of one step up and one step down.
+
+## Block diagram
+
+```
+ VDD ─┬──────────────┐
+      │ lintock_trim │◀─ TRIM[4:0]
+      └──────┬───────┘
+           VREF ───────────────┐
+      ┌──────┴───────┐  I     ┌─▼────────────┐ VRAMP  ┌──────────────┐
+  EN ─┤ lintock_ref  │───────▶│ lintock_ramp │───────▶│ lintock_comp │── DEC ─┐
+      └──────┬───────┘        └─────▲────────┘ VREFS  └─────▲────────┘        │
+        NBIAS, PBIAS                │ RSTB, HOLD            │ CMP             │
+             │                ┌─────┴───────────────────────┴──────────┐      │
+             │                │ lintock_ctrl (SystemVerilog)           │◀─────┘
+             │                └───┬────────────────▲───────────────────┘──▶ LOCK
+      ┌──────▼───────┐ VCTRL  ┌───▼─────────┐      │ CLK
+      │ lintock_pump │───────▶│ lintock_vco │──────┴──────────────────────▶ CLK
+      └──────────────┘        └─────────────┘
+```
+
+| Block | Contents |
+|---|---|
+| lintock_trim | base of five res_high_po bodies (W = 1.41 um, L = 48.38 um) and five binary sections of 1 to 16 unit bodies (L = 5.9 um), each shorted by a pfet_01v8_hvt switch |
+| lintock_ref | diode-connected nfet_01v8 on VREF, cascoded mirror of ratio 1 with matched enable switches, PBIAS and NBIAS lines filtered by MIM capacitors |
+| lintock_ramp | C and Cref of 2 pF each (two cap_mim_m3_1 units of 22.14 um each, common centroid), PMOS reset switch, hold switch that steers the mirror current to a dummy node |
+| lintock_comp | StrongARM latch with a pfet_01v8_lvt input pair, and an SR latch that holds DEC between compares |
+| lintock_pump | up and down sources steered between the 20 pF pump capacitor and a dump node that a unity-gain buffer holds at VCTRL |
+| lintock_vco | five current-starved stages with a floor current from PBIAS and a level-shifted transconductor on VCTRL, and a buffer to CLK |
+| lintock_ctrl | mod-20 counter, phase decoder and lock detector: 89 sky130_fd_sc_hd cells (957 um² in synthesis), placed and routed by the stock OpenROAD flow for timing only |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | |
+| EN | input | high runs the oscillator; low stops the ring with CLK low, clears the logic and LOCK at once and discharges the pump capacitor |
+| TRIM[4:0] | input | static trim code; a higher code shortens R and raises the frequency |
+| CLK | output | clock, 100 MHz once trimmed and locked; not to be used before LOCK |
+| LOCK | output | high after eight intervals of alternating decisions, low after six equal decisions |
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VDD | 1.62 | 1.98 | V |
+| Temperature | -40 | 105 | C |
+| Load on CLK | | 50 fF and the logic's clock pins | |
+| TRIM[4:0] | static while EN is high | | |
+
+EN must be held low until VDD has reached 1.62 V. The block has no power-on clear of its own, and its
+logic is cleared only by EN low. Every enable starts from a discharged pump capacitor, at the ring's
+floor frequency.
+
+## Operation
+
+Each interval lasts 20 periods of CLK, counted from the start of the ramp, and the logic changes its
+outputs on the rising edge of CLK.
+
+| Periods | Phase | What happens |
+|---|---|---|
+| 0 to 15 | ramp | the mirror discharges C; Cref follows VREF |
+| 16 | hold | the mirror current is steered to the dummy node; C and Cref hold |
+| 17 | compare | the comparator decides, and its SR latch keeps DEC |
+| 18 | reset | C is precharged to VDD |
+| 19 | pump | one pump pulse, up when the ramp ended below the held reference (period too long), else down |
+
+After EN rises the logic waits two CLK edges, then starts in the reset phase. The first pump pulse
+follows the first compare. From a discharged pump capacitor the loop climbs one up step per interval
+from the ring's floor, so the lock time is set by the pump step and the distance from the floor.
+
+CLK runs during acquisition. A change of TRIM while running moves the target, and the loop follows at
+one step per interval, dropping LOCK on the way. A supply step moves the ring until the loop has stepped
+it back.
+
+## Electrical characteristics
+
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone on
+2026-12-25 at commit 24323bc, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
+high) and ff (1.98 V, 105 C, low). Every bench that holds lintock_core simulates its extraction by
+Magic (capacitance only), with the trim array and the ring as schematics: that source is "extracted
+core". "Schematic" benches hold only schematics, and "model" figures come from the real-number model,
+whose parameters are block runs on the extracted core at the same corner. Trim runs are at 1.8 V and
+27 C at each process corner, the loop runs the typical code 18 at every corner, and the trimmed-die
+runs run the code that the slow and fast dies trim to, at their own corner.
+
+| Parameter | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.85, 18.08 | 99.98, 28.14 | 99.50, 3.04 |
+| clock at the typical code 18 (MHz) | 99 to 101 | extracted core | 99.85 | 81.10 | 125.32 |
+| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97210 | 0.97523 (+0.32%) | 0.96731 (-0.49%) |
+| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.084 | 0.075 | 0.083 |
+| LOCK raised in the whole-loop run | 1 | extracted core | 1 | 1 | 1 |
+| ring floor, VCTRL at VSS (MHz) | 30 to 80 | schematic | 55.80 | 43.66 | 62.97 |
+| lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 162.2 | 251.8 (code 28) | 187.0 (code 3) |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.023 | 0.109 | 0.049 |
+| untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.13% | | |
+| supply current in lock, logic as kit transistors (mA) | at most 0.8 | extracted core | 0.196 | | |
+| start-up to the end of the first up step (us) | at most 2 | extracted core | 0.43 | 0.59 | 0.37 |
+| pump buffer phase margin (deg) | at least 60 | schematic | 77.5 | 79.0 | 75.3 |
+| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.88, 0.469, 1 | 3, 94.97, 0.482, 1 |
+| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.44 to 102.70 | | |
+| core's ramp interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0296 | 1.0224 | 1.0320 |
+| logic bench failures, reset test unknown outputs | 0, 0 | RTL in Icarus | 0, 0 | | |
+| logic flow: violations, worst slack slow and fast at 2.9 ns with 5% derate (ns) | 0, at least 0 | stock OpenROAD flow | 0, 0.264, 0.210 | | |
+
+The loop residual is the frequency times the kit's R·C (the res_high_po bodies in the path at the code
+and the cap_mim_m3_1 devices on the ramp node, each simulated alone at the corner) over 16. It sits
+near 0.97 because the ramp interval at balance is about 3% longer than R·C, from the devices and wiring
+on the ramp node and the comparator's kickback. Its change from tt stays inside the ±0.75% budgeted
+for the extracted core. The stretch row misses at 105 C, and the trimmed fast die runs near 95 MHz
+there, because the resistor's temperature coefficient is not compensated. The supply hardly moves the
+clock: 1.62 V and 1.98 V differ by under 0.03% at either temperature.
+
+In lock from discharge the loop climbs one up step (0.35 mV to 0.55 mV of VCTRL) per interval from the
+ring's floor. The model's records in lock with decision noise, an estimate from .noise, spread by at
+most 0.34% over 2,000 intervals with no fall of LOCK; with 1.5 times that noise, which stands for the
+comparator's own noise that the estimate leaves out, they reach 0.42% (Real-number model of the loop,
+Records outside CI).
+
+## Trim
+
+A die is trimmed once, at 1.8 V and 27 C, with a single measurement at the typical code 18:
+
+1. Set TRIM to 18, raise EN and wait for LOCK.
+2. Record CLK for at least 20 periods after LOCK.
+3. Run `tclsh scripts/trim_code.tcl RECORD -start T_LOCK` on the record (an ngspice wrdata table or any
+   two-column table of time and v(clk) with a header line). It measures the mean frequency over whole
+   periods from the first rising edge after T_LOCK, predicts every code from the trim array's design
+   ratio, and prints the code nearest 100 MHz with the fractional code where the prediction crosses it.
+4. Program that code.
+
+At the three process corners the procedure put the dies at codes 18, 28 and 3 (fractional 18.08,
+28.14 and 3.04), where they run at 99.85, 99.98 and 99.50 MHz. On the model with the ramp interval put
+5% long at ss and 5% short at ff, it chose codes 30 and 0, which run at 100.38 and 100.49 MHz; the fast
+die then needs a code below 0, so a die more than about 5.5% short leaves the ±1% window.
+
+The prediction uses f(code) = f(18)·R(18)/R(code) with R(code) proportional to 34.8877 + (31 − code),
+the ratio of the base to one unit body of the kit's res_high_po at typical and 27 C. The procedure fails
+with a message on a missing, truncated (last line cut short), garbled or too short record. A step is
+1.4% of R near code 0 and 2.9% near code 31, so a die between the process corners can sit up to half a
+step from 100 MHz: 0.77% near code 0 and 1.43% near code 31.
+
+## Curves
+
+![VCO curve](vco_curve.png)
+
+![Lock from discharge](lock_from_discharge.png)
+
+![Clock over supply and temperature](supply_temperature.png)
+
+The curves are drawn by `make plots` (doc/plot_curves.tcl with gnuplot) from the outputs of the
+sign-off run named under Electrical characteristics.
+
+## Layout
+
+![lintock_core](lintock_core.png)
+
+lintock_core (reference, ramp, comparator and pump) is drawn in Magic, 280.8 um by 193.8 um, and
+passes the kit's DRC and LVS. The mirror, the comparator's input pair and the ramp and reference
+capacitors are common-centroid with dummies. VRAMP carries 28.8 fF of extracted capacitance beyond
+the MIM devices (1.44% of C) and VREFS 25.1 fF. The trim array, the ring and the logic are not drawn.
+
+## Changes from the 1 um, 5 V original
+
+The original was built on a 1 um N-well process for supplies from 2.7 V to 6.0 V, and its measured part
+used an external R and C (O'Shaughnessy, section 3, Table 2). lintock keeps the loop and changes three
+things.
+
+**On-chip R and C.** A boot clock must not need pins, so R is a res_high_po trim array and C a
+cap_mim_m3_1 capacitor. Their product moves by −25% to +28% over the kit's corners, far more than the
+external parts' tolerance, so a five-bit trim array spans 0.74 to 1.40 times the typical resistance and
+each die is trimmed once. With the resistor's temperature coefficient of about +500 ppm/K, the
+frequency at a fixed code falls by about 7% from -40 C to 105 C, which the loop cannot correct because
+it tracks R·C.
+
+**Vr headroom at 1.62 V.** At 5 V the voltage across R, Vr = VDD − Vgs, was large. At 1.62 V and
+-40 C on a slow die the diode's Vgs approaches 0.8 V, leaving Vr near 0.8 V, so the diode is a wide
+long-channel device, the mirror is a high-swing cascode that stays saturated down to VREF − 0.2 V, and
+the comparator's input pair is low-threshold PMOS so that it works with both inputs near VREF.
+
+**A latch against the diode's gate in place of an inverter threshold.** The original compared the held
+ramp with the switching threshold of a CMOS inverter matched to the diode's Vgs, which needs no
+amplifier. At 1.8 V the mismatch between an inverter's threshold and a diode's Vgs is a large share of
+Vr and moves with the supply, and the inverter draws current while its input sits near the threshold.
+lintock samples the diode's gate onto a capacitor equal to C through a switch drawn like the hold
+switch, so both comparator inputs are held alike and the comparator's kickback is common mode, and a
+StrongARM latch compares the two. Its decision is kept in an SR latch until the next compare.
