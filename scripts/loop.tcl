@@ -236,6 +236,17 @@ proc loop::balance_interval {code {conditions {}} {name balance}} {
   return [value $output balance]
 }
 
+# the levels paired with the frequencies f1, f2 ... that a curve's deck printed
+proc loop::curve_from {output levels} {
+  set curve {}
+  set index 0
+  foreach level $levels {
+    incr index
+    lappend curve $level [value $output f$index]
+  }
+  return $curve
+}
+
 # the ring's frequency at fixed VCTRL levels, with the reference at the code; the bias lines take
 # about 400 ns to settle from enable, and the ring runs fast while they do
 proc loop::vco_curve {code levels} {
@@ -254,13 +265,7 @@ proc loop::vco_curve {code levels} {
   }
   lappend lines ".endc"
   set output [run vco_curve [join $lines "\n"]]
-  set curve {}
-  set index 0
-  foreach level $levels {
-    incr index
-    lappend curve $level [value $output f$index]
-  }
-  return $curve
+  return [curve_from $output $levels]
 }
 
 # VCTRL for a frequency, by linear interpolation on a rising curve
@@ -379,13 +384,7 @@ proc loop::vco_staircase {code levels} {
   }
   lappend lines ".endc"
   set output [run vco_staircase [join $lines "\n"]]
-  set curve {}
-  set index 0
-  foreach level $levels {
-    incr index
-    lappend curve $level [value $output f$index]
-  }
-  return $curve
+  return [curve_from $output $levels]
 }
 
 # the pump's steps at a VCTRL: up and down pulses of one and two periods, each read as the change of
