@@ -167,6 +167,9 @@ From the project's root:
 table gives each bench's runs in the `signoff run` of that CI run. One run's time is read from the first
 and last files that the run wrote; every simulation runs on one thread, so the sum stands for the
 bench's CPU time, except the flow's, which uses two threads and took 79 s of CPU when timed alone.
+A repeat on a clean clone at commit 8c64063, after a small refactor of the curve reading, gave every
+figure of the table unchanged and took 31.8 minutes and 160.0 core-minutes (user 9,529 s, system
+65 s); CPU time between identical runs on this machine has spread by this much before.
 
 | Bench | What one run does | Runs | Time of one run | Sum (min) |
 |---|---|---|---|---|
