@@ -16,7 +16,8 @@ namespace eval trim {
   variable top_code 31
 
   # the least record is one loop interval of 20 periods after the start
-  variable options {-column v(clk) -start 0 -level 0.9 -code 18 -target 100e6 -periods 20 -stop {}}
+  variable options {-column v(clk) -start 0 -level 0.9 -code 18 -target 100e6 -periods 20 -stop {} -stage choose}
+  variable scatter_limit 5.0
 }
 
 # resistance at a code in unit bodies: the base and every section whose bit is low
@@ -51,6 +52,28 @@ proc trim::choose {measured {measured_code 18} {target 100e6}} {
   return [dict create code $code fractional $fractional inside $inside predicted [dict get $pairs $code]]
 }
 
+# the second measurement, made at the chosen code: that code is kept, or its neighbour on the far side of
+# the target when the prediction from this nearer measurement puts the neighbour closer. A measurement
+# exactly on the target keeps the code.
+proc trim::confirm {measured code {target 100e6}} {
+  variable top_code
+  if {![wave::number $measured] || $measured <= 0} { error "measured frequency '$measured' is not a positive number" }
+  if {![string is integer -strict $code] || $code < 0 || $code > $top_code} { error "code '$code' is not 0 to $top_code" }
+  if {![wave::number $target] || $target <= 0} { error "target '$target' is not a positive number" }
+
+  set neighbour [expr {$measured > $target ? $code - 1 : $code + 1}]
+  set result [dict create code $code predicted $measured neighbour {} neighbour_predicted {}]
+  if {$measured == $target || $neighbour < 0 || $neighbour > $top_code} { return $result }
+  set predicted [predict $measured $code $neighbour]
+  dict set result neighbour $neighbour
+  dict set result neighbour_predicted $predicted
+  if {abs($predicted - $target) < abs($measured - $target)} {
+    dict set result code $neighbour
+    dict set result predicted $predicted
+  }
+  return $result
+}
+
 # options over their defaults, each checked
 proc trim::settings {arguments} {
   variable options
@@ -72,6 +95,7 @@ proc trim::settings {arguments} {
   set periods [dict get $settings -periods]
   if {![string is integer -strict $periods] || $periods < 1} { error "-periods '$periods' is not a count of at least 1" }
   if {[dict get $settings -target] <= 0} { error "-target must be above 0 Hz" }
+  if {[dict get $settings -stage] ni {choose confirm}} { error "-stage '[dict get $settings -stage]' is not choose or confirm" }
   return $settings
 }
 
@@ -102,16 +126,31 @@ proc trim::measure {path args} {
   if {$found < $periods} {
     error "waveform $path is too short: $column has $found whole periods through $level V after $start s, and $periods are needed"
   }
+
+  # a locked clock keeps its period within a fraction of a percent, so periods that disagree mean
+  # edges that are no clock edges (ringing, glitches) or a record taken before lock
+  variable scatter_limit
+  set scatter [wave::period_scatter_pct $edges]
+  if {$scatter > $scatter_limit} {
+    error [format "waveform %s: a period of %s lies %.1f%% from the median period, more than %g%%, so its edges are not those of a locked clock" \
+      $path $column $scatter $scatter_limit]
+  }
   return [dict create frequency [wave::edge_frequency $edges $periods] periods $found \
     first [lindex $edges 0] last [lindex $edges end]]
 }
 
-# the measurement and the code chosen from it
+# the measurement and the code chosen from it: at the first stage from the record at the typical
+# code, at the confirm stage from the record at the chosen code
 proc trim::from_file {path args} {
   set settings [settings $args]
   set measured [measure $path {*}$args]
-  set choice [choose [dict get $measured frequency] [dict get $settings -code] [dict get $settings -target]]
-  return [dict merge $measured $choice]
+  set frequency [dict get $measured frequency]
+  set code [dict get $settings -code]
+  set target [dict get $settings -target]
+  if {[dict get $settings -stage] eq "confirm"} {
+    return [dict merge $measured [confirm $frequency $code $target]]
+  }
+  return [dict merge $measured [choose $frequency $code $target]]
 }
 
 proc trim::main {arguments} {
@@ -130,6 +169,12 @@ proc trim::main {arguments} {
   puts [format "f_measured_mhz = %.5f" [expr {[dict get $result frequency] / 1e6}]]
   puts [format "periods = %d, from %.6g s to %.6g s" [dict get $result periods] [dict get $result first] [dict get $result last]]
   puts [format "code = %d" [dict get $result code]]
+  if {[dict get $settings -stage] eq "confirm"} {
+    if {[dict get $result neighbour] ne {}} {
+      puts [format "neighbour %d predicted at %.4f MHz" [dict get $result neighbour] [expr {[dict get $result neighbour_predicted] / 1e6}]]
+    }
+    return
+  }
   puts [format "fractional_code = %.3f" [dict get $result fractional]]
   puts [format "predicted_mhz = %.4f" [expr {[dict get $result predicted] / 1e6}]]
   if {![dict get $result inside]} {

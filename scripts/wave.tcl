@@ -1,7 +1,7 @@
 # waveform reading and clock measurement for benches and the production trim procedure
 
 namespace eval wave {
-  namespace export read_table crossings clock_edges edge_frequency clock_frequency interval_frequencies \
+  namespace export read_table crossings clock_edges period_scatter_pct edge_frequency clock_frequency interval_frequencies \
     spread_pct pick_code mean
   # a decimal number as ngspice writes one; Tcl's own test would also pass nan, inf and hexadecimal
   variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -81,9 +81,47 @@ proc wave::interval_frequencies {marks periods} {
   return $frequencies
 }
 
-# rising edges through a level at or after a time
+# rising edges at or after a time, each timed where it crosses the level. An edge counts only once
+# the clock has swung from below the lower band to above the upper one, each a tenth of the record's
+# swing from its rails, so that ringing about the level after an edge is not taken for more edges.
 proc wave::clock_edges {times values level {after 0}} {
-  return [lmap edge [crossings $times $values $level rise] { if {$edge < $after} continue; set edge }]
+  set sorted [lsort -real $values]
+  set bottom [lindex $sorted 0]
+  set top [lindex $sorted end]
+  set low [expr {$bottom + 0.1 * ($top - $bottom)}]
+  set high [expr {$top - 0.1 * ($top - $bottom)}]
+  if {$level <= $low || $level >= $high} { return {} }
+
+  set found {}
+  set armed 0
+  set crossing {}
+  set previous_time [lindex $times 0]
+  set previous [lindex $values 0]
+  foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+    if {$previous < $level && $value >= $level} {
+      set crossing [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+    }
+    if {$value <= $low} { set armed 1 }
+    if {$armed && $value >= $high && $crossing ne {}} {
+      if {$crossing >= $after} { lappend found $crossing }
+      set armed 0
+    }
+    set previous_time $time
+    set previous $value
+  }
+  return $found
+}
+
+# the largest departure of one period from the median period of a list of edges, in percent
+proc wave::period_scatter_pct {edges} {
+  if {[llength $edges] < 3} { error "a period scatter needs three edges at least" }
+  set periods [lmap start [lrange $edges 0 end-1] stop [lrange $edges 1 end] { expr {$stop - $start} }]
+  set sorted [lsort -real $periods]
+  set median [lindex $sorted [expr {[llength $sorted] / 2}]]
+  if {$median <= 0} { error "clock edges do not advance in time" }
+  set worst 0.0
+  foreach period $periods { set worst [expr {max($worst, abs($period / $median - 1))}] }
+  return [expr {100.0 * $worst}]
 }
 
 # mean frequency over the whole periods between the first and last of a list of rising edges

@@ -60,10 +60,9 @@ test known-periods {whole periods from the first rising edge after LOCK to the l
   dict get [trim::measure [case trim_clock_97mhz.txt] -start 400e-9] periods
 } 96
 
-test known-start {edges before the start time count when no start is given, and pull the reading down} {
-  set frequency [dict get [trim::measure [case trim_clock_97mhz.txt]] frequency]
-  expr {$frequency < 95e6 && $frequency > 80e6}
-} 1
+test known-start {edges before the start time count when no start is given, so the periods before LOCK disagree and the record is refused} -body {
+  trim::measure [case trim_clock_97mhz.txt]
+} -returnCodes error -match glob -result {*lies 2*% from the median period*}
 
 test edge-rising {the first edge after LOCK is the rising one at 405.04 ns, not the falling one} {
   set first [dict get [trim::measure [case trim_clock_97mhz.txt] -start 400e-9] first]
@@ -280,5 +279,82 @@ test command-usage {no file exits 2 with the usage} {
   lassign [run] code output
   list $code [string match "usage:*" $output]
 } {2 1}
+
+# edges with ringing and glitches
+test ringing-reads {ringing through 0.9 V after every falling edge leaves 100 MHz and code 18} {
+  set reading [trim::from_file [case trim_ringing.txt] -start 400e-9]
+  list [near [dict get $reading frequency] 100e6 1e-6] [dict get $reading code]
+} {1 18}
+
+test ringing-crossings {the same record crosses 0.9 V upward three times a period, so plain crossings misread it} {
+  set table [wave::read_table [case trim_ringing.txt]]
+  set rising [wave::crossings [dict get $table time] [dict get $table v(clk)] 0.9 rise]
+  set edges [wave::clock_edges [dict get $table time] [dict get $table v(clk)] 0.9 400e-9]
+  set plain [llength [lmap edge $rising { if {$edge < 400e-9} continue; set edge }]]
+  expr {$plain >= 3 * [llength $edges] - 3}
+} 1
+
+test glitch-refused {a glitch of full swing makes two short periods, and the record is refused} -body {
+  trim::measure [case trim_glitch.txt] -start 400e-9
+} -returnCodes error -match glob -result {*from the median period*}
+
+test scatter-known {periods of 10, 10, 12 and 10 ns lie at most 20% from their median} {
+  format %.3f [wave::period_scatter_pct {0 10e-9 20e-9 32e-9 42e-9}]
+} 20.000
+
+test scatter-order {a long period first or last reads the same} {
+  list [format %.3f [wave::period_scatter_pct {0 12e-9 22e-9 32e-9}]] [format %.3f [wave::period_scatter_pct {0 10e-9 20e-9 32e-9}]]
+} {20.000 20.000}
+
+# the second measurement at the chosen code
+test confirm-move {101.5 MHz at code 28 moves down to 27, predicted at 98.89 MHz} {
+  set result [trim::confirm 101.5e6 28]
+  list [dict get $result code] [dict get $result neighbour] [format %.3f [expr {[dict get $result neighbour_predicted] / 1e6}]]
+} {27 27 98.890}
+
+test confirm-keep {100.8 MHz at code 28 stays, its neighbour 27 predicted at 98.21 MHz is farther} {
+  dict get [trim::confirm 100.8e6 28] code
+} 28
+
+test confirm-below-keep {98.9 MHz at code 28 stays, its neighbour above, 29, predicted at 101.58 MHz} {
+  set result [trim::confirm 98.9e6 28]
+  list [dict get $result code] [dict get $result neighbour]
+} {28 29}
+
+test confirm-below-move {98.5 MHz at code 28 moves up to 29, predicted at 101.17 MHz} {
+  set result [trim::confirm 98.5e6 28]
+  list [dict get $result code] [format %.2f [expr {[dict get $result predicted] / 1e6}]]
+} {29 101.17}
+
+test confirm-slow-die {a slow die 1% long, 98.64 MHz at its chosen code 28, takes 29 at 101.31 MHz, the nearer} {
+  set result [trim::confirm 98.64e6 28]
+  list [dict get $result code] [format %.2f [expr {[dict get $result predicted] / 1e6}]]
+} {29 101.31}
+
+test confirm-ends {at code 0 above the target and at code 31 below it, no neighbour exists and the code stays} {
+  list [dict get [trim::confirm 101.5e6 0] code] [dict get [trim::confirm 98.5e6 31] code] \
+    [dict get [trim::confirm 98.5e6 31] neighbour]
+} {0 31 {}}
+
+test confirm-exact {a measurement on the target keeps the code} {
+  dict get [trim::confirm 100e6 12] code
+} 12
+
+test confirm-garbled {a code outside 0 to 31 is refused} -body {
+  trim::confirm 100e6 32
+} -returnCodes error -match glob -result {*not 0 to 31*}
+
+test confirm-record {the record at the chosen code 28, 101.5 MHz, moves the code to 27} {
+  dict get [trim::from_file [case trim_clock_101mhz.txt] -start 400e-9 -code 28 -stage confirm] code
+} 27
+
+test command-confirm {the command at the confirm stage prints the kept code and its neighbour} {
+  lassign [run [case trim_clock_101mhz.txt] -start 400e-9 -code 28 -stage confirm] code output
+  list $code [regexp -line {^code = 27$} $output] [regexp -line {^neighbour 27 predicted at 98\.88} $output]
+} {0 1 1}
+
+test command-stage {an unknown stage is refused} {
+  lindex [run [case trim_clock_101mhz.txt] -stage final] 0
+} 1
 
 cleanupTests

@@ -35,7 +35,7 @@ close $handle
 # and falling ones 150 ps, so each rising crossing of 0.9 V lies exactly 40 ps after its edge starts.
 # The clock runs at 80 MHz and 50% duty until LOCK at 400 ns, then at the given frequency with 35%
 # duty until 800 ns and 60% after, so that falling edges would read a different frequency.
-proc locked_rows {frequency stop} {
+proc locked_rows {frequency stop {ringing 0} {glitch {}}} {
   set rise 80e-12
   set fall 150e-12
   set lock 400e-9
@@ -50,8 +50,23 @@ proc locked_rows {frequency stop} {
       set duty [expr {$edge < 800e-9 ? 0.35 : 0.6}]
     }
     set falling [expr {$edge + $duty * $period}]
-    lappend clock [number $edge] 0 [number [expr {$edge + $rise}]] 1.8 [number $falling] 1.8 \
-      [number [expr {$falling + $fall}]] 0
+    lappend clock [number $edge] 0 [number [expr {$edge + $rise}]] 1.8 [number $falling] 1.8
+    if {$ringing && $edge >= $lock} {
+      # ringing of 0.5 V about 0.9 V for 0.1 ns after the fall reaches 0.9 V
+      set middle [expr {$falling + $fall / 2}]
+      foreach offset {0 25e-12 50e-12 75e-12 100e-12} level {0.9 0.4 1.4 0.4 1.4} {
+        lappend clock [number [expr {$middle + $offset}]] $level
+      }
+      lappend clock [number [expr {$middle + 100e-12 + $fall}]] 0
+    } else {
+      lappend clock [number [expr {$falling + $fall}]] 0
+    }
+    # one narrow pulse of full swing, a glitch, in the low half of the period that starts at the given time
+    if {$glitch ne {} && abs($edge - $glitch) < 1e-12} {
+      set pulse [expr {$falling + 0.5 * (1 - $duty) * $period}]
+      lappend clock [number $pulse] 0 [number [expr {$pulse + $rise}]] 1.8 [number [expr {$pulse + 300e-12}]] 1.8 \
+        [number [expr {$pulse + 300e-12 + $fall}]] 0
+    }
     set edge [expr {$edge + $period}]
   }
   set flag [list 0 0 $lock 0 [expr {$lock + 100e-12}] 1.8]
@@ -92,6 +107,14 @@ proc write_rows {path rows {tail ""}} {
 # known frequencies: one inside the trim range and one half of it, outside the range
 write_rows trim_clock_97mhz.txt [locked_rows 97.3e6 1400e-9]
 write_rows trim_clock_49mhz.txt [locked_rows 48.65e6 1400e-9]
+
+# a clock at the chosen code, above the target by more than half a step near code 28
+write_rows trim_clock_101mhz.txt [locked_rows 101.5e6 1400e-9]
+
+# 100 MHz at code 18 with ringing through 0.9 V after every falling edge, and a 100 MHz clock with
+# one glitch of full swing in its locked part
+write_rows trim_ringing.txt [locked_rows 100e6 1400e-9 1]
+write_rows trim_glitch.txt [locked_rows 100e6 1400e-9 0 905e-9]
 
 # about 15 periods after LOCK, fewer than one loop interval
 write_rows trim_short.txt [locked_rows 97.3e6 560e-9]
