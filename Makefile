@@ -4,11 +4,12 @@ CELLS := lintock_trim lintock_ref lintock_ramp lintock_comp lintock_pump lintock
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/lintock_ctrl.sv
 COSIM := build/cosim/lintock_ctrl_cosim.so
+SEQUENCER := build/bench/lintock_bench_cosim.so
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lintock_ref lintock_ramp lintock_comp lintock_pump
 
-.PHONY: all netlist schematics layout cosim synth test loop crossings trim_mismatch model_records model_trim plots clean
-all: netlist layout cosim synth
+.PHONY: all netlist schematics layout cosim sequencer synth test loop crossings trim_mismatch trim_die trim25 idd25 model_records model_trim plots clean
+all: netlist layout cosim sequencer synth
 
 netlist: $(NETLISTS)
 
@@ -41,6 +42,16 @@ $(COSIM): $(RTL) rtl/lintock_ctrl_cosim.v
 	cd build/cosim && ngspice -b vlnggen -- --top-module lintock_ctrl_cosim $(abspath $(RTL)) $(abspath rtl/lintock_ctrl_cosim.v) > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen made no $@"; cat build/cosim/vlnggen.log; exit 1; }
 
+# the logic with the benches' sequencer, which changes RANGE after LOCK and ends sequenced runs, as one
+# d_cosim model: ngspice crashes with two d_cosim instances in one run. vlnggen names the library
+# after its first .v source.
+sequencer: $(SEQUENCER)
+$(SEQUENCER): $(RTL) benches/lintock_sequencer.v benches/lintock_bench_cosim.v
+	rm -rf build/bench && mkdir -p build/bench
+	cd build/bench && ngspice -b vlnggen -- --top-module lintock_bench_cosim $(abspath $(RTL)) \
+	  $(abspath benches/lintock_bench_cosim.v) $(abspath benches/lintock_sequencer.v) > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen made no $@"; cat build/bench/vlnggen.log; exit 1; }
+
 # the logic as kit cells, for transistor-level benches
 synth: build/synth/lintock_ctrl.spice
 build/synth/lintock_ctrl.spice: $(RTL) flow/synth.tcl flow/spice.tcl
@@ -62,17 +73,30 @@ loop: all
 SWEEPS := signoff/sweeps/lintock_sweeps.toml
 CROSSINGS := ss,ff_low,ss_rc_low,ff_rc_high
 crossings: all
-	signoff sim $(SWEEPS) pumpbuf startup vco --corner $(CROSSINGS) -j 2 --out build/sweeps/blocks
+	signoff sim $(SWEEPS) pumpbuf startup vco ring --corner $(CROSSINGS) -j 2 --out build/sweeps/blocks
 	signoff sim $(SWEEPS) ramp --corner $(CROSSINGS) --samples 2 -j 2 --out build/sweeps/ramp
 	signoff sim $(SWEEPS) loop --corner ss_rc_low --at vdd=1.62 --at temp=-40 --out build/sweeps/loop_ss_rc_low
 	signoff sim $(SWEEPS) loop --corner ff_rc_high --at vdd=1.98 --at temp=105 --out build/sweeps/loop_ff_rc_high
+	signoff sim $(SWEEPS) loop25 --corner ss_rc_low,ff_rc_high -j 2 --out build/sweeps/loop25
 
 trim_mismatch: all
 	signoff sim $(SWEEPS) trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long
 	signoff sim $(SWEEPS) trim_short --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/trim_short
 
-# the model's records of at least 2,000 intervals in lock with decision noise, at each corner, and its
-# trim search with the ramp interval 5% long at ss and 5% short at ff
+# a die between corners: the trim search with the ramp interval 1% long at ss and 1% short at ff
+trim_die: all
+	signoff sim $(SWEEPS) trim_long1 --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long1
+	signoff sim $(SWEEPS) trim_short1 --corner ff --at vdd=1.8 --at temp=27 --out build/sweeps/trim_short1
+
+# the trim search in the 25 MHz range alone, at every process corner, and the supply current there
+trim25: all
+	signoff sim $(SWEEPS) trim25 --corner tt,ss,ff --at vdd=1.8 --at temp=27 -j 3 --out build/sweeps/trim25
+
+idd25: all
+	signoff sim $(SWEEPS) idd25 --corner tt --out build/sweeps/idd25
+
+# the model's records of at least 2,000 intervals in lock with decision noise, at each corner in both
+# ranges, and its trim search with the ramp interval 5% long at ss and 5% short at ff
 model_records: all
 	signoff sim $(SWEEPS) model_records --corner tt,ss,ff -j 3 --out build/sweeps/model_records
 

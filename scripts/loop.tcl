@@ -6,7 +6,9 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval loop {
   variable root [file normalize [file join [file dirname [info script]] ..]]
   variable cosim [file join $root build cosim lintock_ctrl_cosim.so]
-  variable periods 20
+  variable sequencer [file join $root build bench lintock_bench_cosim.so]
+  # the range that a deck runs in unless a plan changes it: 0 for 100 MHz, 1 for 25 MHz
+  variable range 0
   # the typical trim code, from the trim bench at tt; the loop bench runs it at every corner
   variable typical_code 18
   # a ramp interval put off by the bench for the trim runs outside CI: none, long or short
@@ -18,6 +20,17 @@ namespace eval loop {
 proc loop::need {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set: run this bench through signoff" }
   return $::env($name)
+}
+
+# periods of an interval and of its ramp in a range
+proc loop::periods {{range {}}} {
+  if {$range eq {}} { set range $loop::range }
+  return [expr {$range ? 8 : 20}]
+}
+
+proc loop::ramp_periods {{range {}}} {
+  if {$range eq {}} { set range $loop::range }
+  return [expr {$range ? 4 : 16}]
 }
 
 proc loop::code_bits {code} {
@@ -49,15 +62,39 @@ proc loop::trim_pins {code} {
   return [join $lines "\n"]
 }
 
+# RANGE as a static level through its buffer
+proc loop::range_pin {{range {}}} {
+  if {$range eq {}} { set range $loop::range }
+  return [join [list "vrange range_in 0 [expr {$range ? "{vdd}" : 0}]" \
+    "xdrive_range range_in vss vss vddtb vddtb range sky130_fd_sc_hd__buf_2"] "\n"]
+}
+
+# the logic with the bench's sequencer on RANGE, which watches RSTB and LOCK: it changes the range after
+# a count of intervals in lock and raises done when the plan is through (benches/lintock_sequencer.v)
+proc loop::sequenced {plan} {
+  variable sequencer
+  if {![file exists $sequencer]} { error "no $sequencer: run make first" }
+  if {$plan ni {0 1 2 3}} { error "no sequencer plan '$plan': use 0 to 3" }
+  set lines [list [library] [bench_library sequenced.spice] \
+    "vplan1 plan1_in 0 [expr {$plan & 2 ? "{vdd}" : 0}]" "vplan0 plan0_in 0 [expr {$plan & 1 ? "{vdd}" : 0}]" \
+    "xlogic clk en dec plan1_in plan0_in rstb hold cmp up dn lock range done vdd vss lintock_sequenced_logic"]
+  return [join $lines "\n"]
+}
+
 # the logic in d_cosim with its drivers and clock pins, read from the bench library with $ROOT filled in
 proc loop::library {} {
-  variable root
   variable cosim
   if {![file exists $cosim]} { error "no $cosim: run make first" }
-  set handle [open [file join $root benches logic.spice] r]
+  return [bench_library logic.spice]
+}
+
+# a library of the benches, copied into the run's folder with $ROOT filled in
+proc loop::bench_library {name} {
+  variable root
+  set handle [open [file join $root benches $name] r]
   set text [string map [list {$ROOT} $root] [read $handle]]
   close $handle
-  set path [file join [need SIGNOFF_DIR] logic.spice]
+  set path [file join [need SIGNOFF_DIR] $name]
   set handle [open $path w]
   puts $handle $text
   close $handle
@@ -65,7 +102,7 @@ proc loop::library {} {
 }
 
 proc loop::logic {} {
-  return [join [list [library] "xlogic clk en dec rstb hold cmp up dn lock vdd vss lintock_logic"] "\n"]
+  return [join [list [library] "xlogic clk en range dec rstb hold cmp up dn lock vdd vss lintock_logic"] "\n"]
 }
 
 # the synthesised logic as the kit's transistor-level cells, with the pin load on CLK
@@ -74,7 +111,7 @@ proc loop::logic_cells {} {
   set netlist [file join $root build synth lintock_ctrl.spice]
   if {![file exists $netlist]} { error "no $netlist: run make first" }
   return [join [list ".include \"$netlist\"" \
-    "xctrl clk en dec rstb hold cmp up dn lock vdd vss lintock_ctrl" "cpin clk vss 50f"] "\n"]
+    "xctrl clk en range dec rstb hold cmp up dn lock vdd vss lintock_ctrl" "cpin clk vss 50f"] "\n"]
 }
 
 proc loop::clock_pins {} {
@@ -118,18 +155,20 @@ proc loop::value {output name} {
   return $value
 }
 
-# about 5% of ramp interval error, put in at the bench level: a diode copy on VREF takes part of the
-# reference current (long), or a mirror copy adds to the ramp current (short); the widths were set
-# from the interval each gave on the extracted core, since the core's diode and mirror carry their
-# enable switches and cascodes
+# about 5% (long, short) or 1% (long1, short1) of ramp interval error, put in at the bench level: a
+# diode copy on VREF takes part of the reference current (long), or a mirror copy adds to the ramp
+# current (short); the sizes were set from the interval each gave on the extracted core, since the
+# core's diode and mirror carry their enable switches and cascodes
 proc loop::error_lines {vref iramp} {
   variable interval_error
-  set unit "sky130_fd_pr__nfet_01v8 l=4"
+  set device sky130_fd_pr__nfet_01v8
   switch -- $interval_error {
     "" { return "" }
-    long { return "xerror $vref $vref vss vss $unit w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58" }
-    short { return "xerror $iramp $vref vss vss $unit w=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18" }
-    default { error "no ramp interval error '$interval_error': use long or short" }
+    long { return "xerror $vref $vref vss vss $device l=4 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58" }
+    short { return "xerror $iramp $vref vss vss $device l=4 w=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18" }
+    long1 { return "xerror $vref $vref vss vss $device l=6.6 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42" }
+    short1 { return "xerror $iramp $vref vss vss $device l=6.5 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42" }
+    default { error "no ramp interval error '$interval_error': use long, short, long1 or short1" }
   }
 }
 
@@ -221,7 +260,7 @@ proc loop::balance_interval {code {conditions {}} {name balance}} {
     "xdrive_up pump_in vss vss vddtb vddtb up sky130_fd_sc_hd__buf_2" \
     "xdrive_dn pump_in vss vss vddtb vddtb dn sky130_fd_sc_hd__buf_2" \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
-    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd vss lintock_core" \
+    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en range vdd vss lintock_core" [range_pin] \
     "cw_vref vref vss 12f" [error_lines vref xcore.iramp] \
     "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
     ".save v(xcore.vramp) v(xcore.vrefs)" ".control" "tran 50p [expr {$hold + 10e-9}] 0 100p" \
@@ -248,20 +287,23 @@ proc loop::curve_from {output levels} {
 }
 
 # the ring's frequency at fixed VCTRL levels, with the reference at the code; the bias lines take
-# about 400 ns to settle from enable, and the ring runs fast while they do
+# about 400 ns to settle from enable, and the ring runs fast while they do. Eight periods are read in
+# the 100 MHz range and four in the 25 MHz range.
 proc loop::vco_curve {code levels} {
-  set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] \
+  variable range
+  lassign [expr {$range ? {4 1500n} : {8 700n}}] count stop
+  set lines [list [preamble "vco curve"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] [range_pin] \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
     "xref vref iramp nbias pbias en vdd vss lintock_ref" \
     "xramp_load vdd iramp vss sky130_fd_pr__res_high_po w=0.69 l=20" \
-    "xvco vctrl pbias en clk vdd vss lintock_vco" \
+    "xvco vctrl pbias en range clk vdd vss lintock_vco" \
     "vctrl vctrl_src 0 {vctrl}" "rctrl vctrl_src vctrl 10k" ".param vctrl=0" ".save v(clk)" ".control"]
   set index 0
   foreach level $levels {
     incr index
-    lappend lines "alterparam vctrl=$level" "reset" "tran 20p 700n 0 100p" \
-      "meas tran first when v(clk)=0.9 rise=1 td=400n" "meas tran last when v(clk)=0.9 rise=9 td=400n" \
-      "let f$index = 8 / (last - first)" "print f$index"
+    lappend lines "alterparam vctrl=$level" "reset" "tran 20p $stop 0 100p" \
+      "meas tran first when v(clk)=0.9 rise=1 td=400n" "meas tran last when v(clk)=0.9 rise=[expr {$count + 1}] td=400n" \
+      "let f$index = $count / (last - first)" "print f$index"
   }
   lappend lines ".endc"
   set output [run vco_curve [join $lines "\n"]]
@@ -280,15 +322,23 @@ proc loop::vctrl_for {curve frequency} {
   error "[format %.2f [expr {$frequency / 1e6}]] MHz lies outside the VCO curve $curve"
 }
 
-# the whole loop from VCTRL preset, for a count of intervals at the expected frequency
-proc loop::whole {name code preset intervals frequency {logic logic} {saved {}} {settled 0}} {
-  variable periods
-  set stop [expr {$intervals * $periods / $frequency}]
-  set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}$saved]
+# the whole loop from VCTRL preset, for at most a count of intervals at the expected frequency. Options:
+#   -logic logic or logic_cells, the logic in d_cosim or as the kit's transistor-level cells
+#   -saved more vectors to save
+#   -settled 1 starts from an operating point with EN high, then EN low for 0.5 ns to clear the logic
+#     and stop the ring, so that every bias line, the pump sink's slow gate too, starts settled
+#   -plan 0 to 3 hands RANGE to the bench's sequencer, which ends the run once its plan is through;
+#     without a plan RANGE holds the namespace's range and the run lasts the whole count
+proc loop::whole {name code preset intervals frequency args} {
+  set options [dict merge {-logic logic -saved {} -settled 0 -plan {}} $args]
+  dict for {key value} $options {
+    if {$key ni {-logic -saved -settled -plan}} { error "unknown option $key of loop::whole" }
+  }
+  set plan [dict get $options -plan]
+  set stop [expr {$intervals * [periods] / $frequency}]
+  set saved [list v(rstb) v(lock) v(xdut.vctrl) {*}[dict get $options -saved]]
 
-  # from rest, or settled: from an operating point with EN high, then EN low for 0.5 ns to clear the
-  # logic and stop the ring, so that every bias line, the pump sink's slow gate too, starts settled
-  if {$settled} {
+  if {[dict get $options -settled]} {
     set start [join [list \
       "ven en_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.5n 0 1.55n {vdd})" \
       "xdrive_en en_in vss vss vddtb vddtb en sky130_fd_sc_hd__buf_2"] "\n"]
@@ -297,47 +347,93 @@ proc loop::whole {name code preset intervals frequency {logic logic} {saved {}} 
     set start [enable 0.5e-9]
     set analysis "tran 20p $stop 0 100p uic"
   }
-  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] [$logic] $start \
-    "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
+  if {$plan eq {}} {
+    set logic [join [list [[dict get $options -logic]] [range_pin]] "\n"]
+    set ending {}
+  } else {
+    if {[dict get $options -logic] ne "logic"} { error "a sequenced run takes the logic in d_cosim" }
+    set logic [sequenced $plan]
+    # the stop condition reads only saved vectors
+    lappend saved v(range) v(done)
+    set ending "stop when v(done) > 0.9"
+  }
+  set lines [list [preamble "whole loop"] [kit_cells] [trim_pins $code] $logic $start \
+    "xdut en range trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
     [error_lines xdut.vref xdut.xcore.iramp] \
     ".ic v(xdut.vctrl)=$preset" ".save $saved" \
-    ".control" "set wr_singlescale" "set wr_vecnames" $analysis \
+    ".control" "set wr_singlescale" "set wr_vecnames" $ending $analysis \
     "wrdata [file join [need SIGNOFF_DIR] $name.txt] $saved" ".endc"]
   run $name [join $lines "\n"]
   return [wave::read_table [file join [need SIGNOFF_DIR] $name.txt]]
 }
 
-# per-interval frequencies from the ramp starts, and the figures in lock
-proc loop::locked {table {after_lock 16}} {
-  variable periods
+# interval frequencies and the figures in lock, between two times of a run in one range: the
+# intervals that start at or after the first rise of LOCK in the window, at most a count of them
+proc loop::locked {table {after_lock 16} {range {}} {from -Inf} {to Inf}} {
   set times [dict get $table time]
-  set starts [wave::crossings $times [dict get $table v(rstb)] 0.9 rise]
-  set frequencies [wave::interval_frequencies $starts $periods]
-  set lock_edges [wave::crossings $times [dict get $table v(lock)] 0.9 rise]
+  set starts {}
+  foreach start [wave::crossings $times [dict get $table v(rstb)] 0.9 rise] {
+    if {$start >= $from && $start <= $to} { lappend starts $start }
+  }
+  set frequencies [wave::interval_frequencies $starts [periods $range]]
+  set lock_edges {}
+  foreach edge [wave::crossings $times [dict get $table v(lock)] 0.9 rise] {
+    if {$edge >= $from && $edge <= $to} { lappend lock_edges $edge }
+  }
   set locked [expr {[llength $lock_edges] > 0}]
   if {$locked} {
     set since [lindex $lock_edges 0]
     set whole {}
-    foreach start [lrange $starts 0 end-1] frequency $frequencies {
-      if {$start >= $since} { lappend whole $frequency }
+    set first {}
+    set last {}
+    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] frequency $frequencies {
+      if {$start < $since || [llength $whole] == $after_lock} continue
+      if {$first eq {}} { set first $start }
+      lappend whole $frequency
+      set last $stop
     }
-    set whole [lrange $whole 0 [expr {$after_lock - 1}]]
   }
 
   # with no LOCK, or LOCK in the last interval of the run, the figures come from the run's last intervals
   if {!$locked || [llength $whole] < 2} {
     set whole [lrange $frequencies end-[expr {$after_lock - 1}] end]
+    set first [lindex $starts end-[llength $whole]]
+    set last [lindex $starts end]
   }
   if {[llength $whole] < 2} { error "fewer than two whole intervals in the run" }
   set mean [expr {[tcl::mathop::+ {*}$whole] / double([llength $whole])}]
+  set vctrl [wave::mean $times [dict get $table v(xdut.vctrl)] $first $last]
   return [dict create locked $locked f $mean spread [wave::spread_pct $whole] intervals [llength $whole] \
-    all $frequencies]
+    all $frequencies since [expr {$locked ? [lindex $lock_edges 0] : {}}] vctrl $vctrl]
 }
 
-# the loop at a code for a count of intervals, preset from the ring's curve at the frequency that the
-# ramp interval at balance gives
-proc loop::whole_at {name code intervals {logic logic} {saved {}} {settled 0}} {
-  set expected [expr {16.0 / [balance_interval $code]}]
+# the times at which RANGE changed in a sequenced run, and the intervals from each change to the rise of
+# LOCK after it, counted as the ramp starts between the two (the count of the last one is empty if
+# LOCK never rose again)
+proc loop::changes {table} {
+  set times [dict get $table time]
+  set changes [lsort -real [concat [wave::crossings $times [dict get $table v(range)] 0.9 rise] \
+    [wave::crossings $times [dict get $table v(range)] 0.9 fall]]]
+  set starts [wave::crossings $times [dict get $table v(rstb)] 0.9 rise]
+  set rises [wave::crossings $times [dict get $table v(lock)] 0.9 rise]
+  set result {}
+  foreach change $changes {
+    set relock {}
+    foreach rise $rises { if {$rise > $change} { set relock $rise; break } }
+    set count {}
+    if {$relock ne {}} {
+      set count 0
+      foreach start $starts { if {$start > $change && $start < $relock} { incr count } }
+    }
+    lappend result [dict create time $change relock $relock intervals $count]
+  }
+  return $result
+}
+
+# the loop at a code, preset from the ring's curve at the frequency that the ramp interval at balance
+# gives; the options are those of loop::whole
+proc loop::whole_at {name code intervals args} {
+  set expected [expr {[ramp_periods] / [balance_interval $code]}]
   set curve [vco_curve $code {0.15 0.45 0.75}]
 
   # one more point at the first estimate, and the estimate again within the narrower bracket
@@ -347,18 +443,20 @@ proc loop::whole_at {name code intervals {logic logic} {saved {}} {settled 0}} {
   foreach level [lsort -real [dict keys $points]] { lappend curve $level [dict get $points $level] }
   set preset [vctrl_for $curve $expected]
   puts [format "%s: code %d, VCTRL preset %.4f V for %.3f MHz" $name $code $preset [expr {$expected / 1e6}]]
-  return [whole $name $code $preset $intervals $expected $logic $saved $settled]
+  return [whole $name $code $preset $intervals $expected {*}$args]
 }
 
-proc loop::lock_at {name code intervals {settled 0}} {
-  return [locked [whole_at $name $code $intervals logic {} $settled]]
+# the loop at a code from a settled start near lock, ended 16 whole intervals after LOCK
+proc loop::lock_at {name code intervals} {
+  return [locked [whole_at $name $code $intervals -settled 1 -plan [expr {$loop::range ? 3 : 0}]]]
 }
 
 # the ring's curve in one run: VCTRL climbs a staircase of levels after the bias lines settle, and
 # each level's frequency comes from four whole periods near the end of its step
 proc loop::vco_staircase {code levels} {
+  variable range
   set settle 400e-9
-  set step 150e-9
+  set step [expr {$range ? 450e-9 : 150e-9}]
   set points "0 [lindex $levels 0]"
   set index 0
   foreach level $levels {
@@ -367,11 +465,11 @@ proc loop::vco_staircase {code levels} {
     incr index
   }
   set stop [expr {$settle + $index * $step}]
-  set lines [list [preamble "vco staircase"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] \
+  set lines [list [preamble "vco staircase"] [kit_cells] [trim_pins $code] [clock_pins] [enable 0.1e-9] [range_pin] \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
     "xref vref iramp nbias pbias en vdd vss lintock_ref" \
     "xramp_load vdd iramp vss sky130_fd_pr__res_high_po w=0.69 l=20" \
-    "xvco vctrl pbias en clk vdd vss lintock_vco" \
+    "xvco vctrl pbias en range clk vdd vss lintock_vco" \
     "vctrl vctrl_src 0 pwl($points)" "rctrl vctrl_src vctrl 10k" ".save v(clk)" ".control" \
     "tran 20p $stop 0 100p"]
   set index 0
@@ -390,10 +488,12 @@ proc loop::vco_staircase {code levels} {
 # the pump's steps at a VCTRL: up and down pulses of one and two periods, each read as the change of
 # VCTRL less the drift before it, give the charge per second of pulse and the charge of each edge pair.
 # The sink's diode gate carries about 9 pF on a replica current of a few uA and takes 2.5 us from
-# enable to settle, so the pulses start after 3 us; its settled level is returned for other runs.
+# enable to settle, so the pulses start after 3 us; its settled level is returned for other runs. In
+# the 25 MHz range the replica carries a quarter of the current and the gate takes longer.
 proc loop::pump_steps {code vctrl period} {
   variable sink_gate
-  set settle 3e-6
+  variable range
+  set settle [expr {$range ? 8e-6 : 3e-6}]
   set gap 100e-9
   set widths [list $period [expr {2 * $period}]]
   set pulses {}
@@ -419,7 +519,7 @@ proc loop::pump_steps {code vctrl period} {
   set lines [list [preamble "pump steps"] [kit_cells] [trim_pins $code] [enable 0.5e-9] {*}$sources \
     "vrstb rstb vss 0" "vhold hold vddtb 0" "vcmp cmp vss 0" \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
-    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd vss lintock_core" \
+    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en range vdd vss lintock_core" [range_pin] \
     "cw_vref vref vss 12f" "cw_vctrl vctrl vss 10f" \
     "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
     ".ic v(vctrl)=$vctrl" ".save v(vctrl) v($sink_gate)" ".control" "tran 50p $stop 0 1n uic" \
@@ -454,17 +554,18 @@ proc loop::pump_steps {code vctrl period} {
 # in place of the pump, so the ramp shortens by a fixed fraction each interval; the balance lies
 # between the last interval decided long (pump up) and the first decided short
 proc loop::balance_swept {code curve estimate span intervals} {
-  variable periods
+  set periods [periods]
+  set ramp [ramp_periods]
   set settle 500e-9
-  set slow [expr {16.0 / ($estimate * (1 + $span))}]
-  set fast [expr {16.0 / ($estimate * (1 - $span))}]
+  set slow [expr {$ramp / ($estimate * (1 + $span))}]
+  set fast [expr {$ramp / ($estimate * (1 - $span))}]
   set from [vctrl_for $curve $slow]
   set to [vctrl_for $curve $fast]
   set sweep_start [expr {$settle + $periods / $slow}]
-  set stop [expr {$sweep_start + $intervals * $periods * $estimate / 16.0}]
+  set stop [expr {$sweep_start + $intervals * $periods * $estimate / $ramp}]
   set saved {v(rstb) v(hold) v(up) v(dn)}
-  set lines [list [preamble "ramp interval at balance, swept"] [kit_cells] [trim_pins $code] [logic] [enable 0.5e-9] \
-    "xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
+  set lines [list [preamble "ramp interval at balance, swept"] [kit_cells] [trim_pins $code] [logic] [enable 0.5e-9] [range_pin] \
+    "xdut en range trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock" \
     [error_lines xdut.vref xdut.xcore.iramp] \
     "vsweep sweep 0 pwl(0 $from $sweep_start $from $stop $to)" "rsweep sweep xdut.vctrl 100" \
     ".save $saved" ".control" "set wr_singlescale" "set wr_vecnames" \
@@ -484,7 +585,7 @@ proc loop::balance_swept {code curve estimate span intervals} {
     set hold [lsearch -inline -real -sorted -bisect $holds [expr {$start + $estimate * 1.2}]]
     set pulse {}
     foreach kind {up down} edges [list $ups $downs] {
-      foreach edge $edges { if {$edge > $hold && $edge < $hold + 4 * $estimate / 16.0} { set pulse $kind } }
+      foreach edge $edges { if {$edge > $hold && $edge < $hold + 4 * $estimate / $ramp} { set pulse $kind } }
     }
     if {$hold eq {} || $hold <= $start || $pulse eq {}} continue
     lappend ramps [expr {$hold - $start}] $pulse
@@ -500,17 +601,53 @@ proc loop::balance_swept {code curve estimate span intervals} {
   return [expr {($last_up + $first_down) / 2.0}]
 }
 
-# the decision noise as rms ramp interval, an estimate from .noise because ngspice has no periodic
-# noise analysis: the ramp current's noise integrated over the ramp, the noise on VREF that the sample
-# holds, and the kT/C of the reset and the sample, over the ramp's slope at the end. The band starts at
-# the rate of a record of 2,000 intervals; the slower part of it, which the loop follows as a wander of
-# the locked frequency, is counted as decision noise too. The comparator's own noise is left out, since
-# .noise cannot give it for a latch, and so is the correlation of the ramp current and VREF.
-proc loop::decision_noise {code interval} {
-  variable periods
+# the comparator's input-referred noise, an estimate: the input pair integrates its own channel noise
+# (4kT·gamma·gm, gamma taken as 1) on the integrating nodes from the moment the tail turns on until the
+# latch takes over, here when the outputs' common mode reaches a tenth of VDD. Over that window a side of
+# gm(t) gives a variance of 4kT·gamma / integral(gm dt) at the input, from a transient of the comparator
+# alone with both inputs at VREF; ngspice cannot give a latch's noise by .noise.
+proc loop::comparator_noise {vref} {
   set boltzmann 1.380649e-23
-  set lowest [expr {16.0 / $interval / $periods / 2000}]
-  set capacitance [dict get [passives] capacitance]
+  set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
+  set device msky130_fd_pr__pfet_01v8_lvt
+  set vdd [need SIGNOFF_VDD]
+  set lines [list [preamble "comparator noise"] [kit_cells] \
+    "vramp vramp 0 $vref" "vrefs vrefs 0 $vref" \
+    "vcmp cmp_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
+    "xdrive_cmp cmp_in vss vss vddtb vddtb cmp sky130_fd_sc_hd__buf_2" \
+    "xcomp vramp vrefs cmp dec vdd vss lintock_comp" \
+    "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
+    ".save v(xcomp.cmpb) v(xcomp.rampout) v(xcomp.refout) @m.xcomp.xminramp1.$device\[gm\] @m.xcomp.xminramp2.$device\[gm\]" \
+    ".control" "tran 1p 6n" \
+    "let side = @m.xcomp.xminramp1.$device\[gm\] + @m.xcomp.xminramp2.$device\[gm\]" \
+    "let outputs = (v(xcomp.rampout) + v(xcomp.refout)) / 2" \
+    "meas tran tail_on when v(xcomp.cmpb)=[expr {0.5 * $vdd}] fall=1" \
+    "meas tran handover when outputs=[expr {0.1 * $vdd}] rise=1" \
+    "meas tran integrated integ side from=tail_on to=handover" \
+    "let window = handover - tail_on" "print window integrated" ".endc"]
+  set output [run comparator_noise [join $lines "\n"]]
+  set integrated [value $output integrated]
+  set window [value $output window]
+  if {$integrated <= 0 || $window <= 0} { error "the comparator's integration window is empty" }
+  set sigma [expr {sqrt(4 * $boltzmann * $kelvin / $integrated)}]
+  puts [format "comparator: integration %.3f ns, mean gm of a side %.3f mS, %.1f uV at the input (estimate)" \
+    [expr {$window * 1e9}] [expr {$integrated / $window * 1e3}] [expr {$sigma * 1e6}]]
+  return $sigma
+}
+
+# the decision noise as rms ramp interval, an estimate, because ngspice has no periodic noise analysis:
+# from .noise, the ramp current's noise integrated over the ramp and the noise on VREF that the sample
+# holds; by hand, the kT/C of the reset and the sample, the trim array's thermal noise current over the
+# ramp (the kit's res_high_po is silent in ngspice), and the comparator's own noise (above); all over
+# the ramp's slope at the end. The band starts at the rate of a record of 2,000 intervals; the slower
+# part of it, which the loop follows as a wander of the locked frequency, is counted as decision noise
+# too. The correlation of the ramp current and VREF is left out.
+proc loop::decision_noise {code interval} {
+  set boltzmann 1.380649e-23
+  set lowest [expr {[ramp_periods] / $interval / [periods] / 2000}]
+  set passives [passives]
+  set capacitance [dict get $passives capacitance]
+  set ohms [resistance $passives $code]
   set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
   set lines [list [preamble "decision noise"] [trim_pins $code] \
     "ven en 0 {vdd}" \
@@ -519,7 +656,7 @@ proc loop::decision_noise {code interval} {
     "cw_vref vref vss 12f" \
     "vmid mid 0 {0.5 * vdd}" "vsense mid iramp 0" "hsense current 0 vsense 1" \
     "vinput input 0 dc 0 ac 1" "rinput input 0 1k" \
-    ".control" "op" "let ramp_current = i(vsense)" "print ramp_current" \
+    ".control" "op" "let ramp_current = i(vsense)" "let reference = v(vref)" "print ramp_current reference" \
     "noise v(current) vinput dec 20 $lowest 10g" "setplot noise1" \
     "let window = (sin(pi * frequency * $interval) / (pi * frequency))^2" \
     "let current_part = onoise_spectrum^2 * window" \
@@ -533,9 +670,12 @@ proc loop::decision_noise {code interval} {
   set reference [value $output vref_rms]
   set ramp [expr {$current / $capacitance}]
   set switches [expr {sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
-  set total [expr {sqrt($ramp ** 2 + $reference ** 2 + $switches ** 2)}]
+  set resistor [expr {sqrt(2 * $boltzmann * $kelvin * $interval / $ohms) / $capacitance}]
+  set comparator [comparator_noise [value $output reference]]
+  set total [expr {sqrt($ramp ** 2 + $reference ** 2 + $switches ** 2 + $resistor ** 2 + $comparator ** 2)}]
   set slope [expr {abs([value $output ramp_current]) / $capacitance}]
-  puts [format "decision noise: ramp current %.1f uV, VREF %.1f uV, reset and sample kT/C %.1f uV, %.1f uV in all over %.3f mV/ns" \
-    [expr {$ramp * 1e6}] [expr {$reference * 1e6}] [expr {$switches * 1e6}] [expr {$total * 1e6}] [expr {$slope * 1e-6}]]
+  puts [format "decision noise: ramp current %.1f uV, VREF %.1f uV, reset and sample kT/C %.1f uV, trim array %.1f uV, comparator %.1f uV, %.1f uV in all over %.3f mV/ns" \
+    [expr {$ramp * 1e6}] [expr {$reference * 1e6}] [expr {$switches * 1e6}] [expr {$resistor * 1e6}] \
+    [expr {$comparator * 1e6}] [expr {$total * 1e6}] [expr {$slope * 1e-6}]]
   return [expr {$total / $slope}]
 }
