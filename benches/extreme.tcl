@@ -16,12 +16,9 @@ set code [wave::pick_code $pairs 100e6]
 puts [format "interval at balance %.3f ns at code %d, 1.8 V, 27 C; code %d predicted at %.3f MHz" \
   [expr {$interval * 1e9}] $typical $code [expr {[dict get $pairs $code] / 1e6}]]
 
-set table [loop::whole_at extreme $code 56]
-set result [loop::locked $table]
-set times [dict get $table time]
-set from [expr {[dict get $result locked] ? [lindex [wave::crossings $times [dict get $table v(lock)] 0.9 rise] 0] : [lindex $times end] / 2}]
-set vctrl [wave::mean $times [dict get $table v(xdut.vctrl)] $from [lindex $times end]]
+# from a settled start near lock, ended 16 whole intervals after LOCK
+set result [loop::lock_at extreme $code 56]
 puts [format "code = %d" $code]
 puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
-puts [format "vctrl_v = %.4f" $vctrl]
+puts [format "vctrl_v = %.4f" [dict get $result vctrl]]
 puts [format "lock_flag = %d" [dict get $result locked]]

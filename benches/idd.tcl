@@ -1,11 +1,14 @@
-# supply current in lock at the typical code, logic as the kit's transistor-level cells, mean over 8 intervals
+# supply current in lock at the typical code, logic as the kit's transistor-level cells, mean over 8
+# intervals; with the argument 25, in the 25 MHz range
 
 source [file join [file dirname [info script]] .. scripts loop.tcl]
 
 set code $loop::typical_code
+if {[llength $argv] && $argv ne "25"} { error "the only argument is 25, for the 25 MHz range" }
+set loop::range [expr {$argv eq "25"}]
 
 # four intervals to settle from the preset, then eight to average
-set table [loop::whole_at idd $code 14 logic_cells {i(vdd)}]
+set table [loop::whole_at idd $code 14 -logic logic_cells -saved {i(vdd)} -settled 1]
 set starts [wave::crossings [dict get $table time] [dict get $table v(rstb)] 0.9 rise]
 if {[llength $starts] < 13} { error "only [llength $starts] intervals started" }
 set from [lindex $starts 4]

@@ -9,10 +9,10 @@ set ohms [loop::resistance $passives $code]
 set farads [dict get $passives capacitance]
 puts [format "kit R %.3f kOhm at code %d, C %.4f pF" [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}]]
 
-# the stretch points of the typical corner feed only the stretch row, so they run shorter to save CPU
-# time; a run that ends before LOCK gives its last intervals
+# every run ends 16 whole intervals after LOCK; the stretch points of the typical corner feed only the
+# stretch row, so their bound is shorter, and a run that reaches it before LOCK gives its last intervals
 set stretch_point [expr {[loop::need SIGNOFF_CORNER] eq "tt" && ([loop::need SIGNOFF_VDD] != 1.8 || [loop::need SIGNOFF_TEMP] != 27)}]
-set result [loop::lock_at loop $code [expr {$stretch_point ? 36 : 48}] 1]
+set result [loop::lock_at loop $code [expr {$stretch_point ? 36 : 48}]]
 set frequency [dict get $result f]
 puts [format "intervals in lock: %d" [dict get $result intervals]]
 puts [format "f_mhz = %.5f" [expr {$frequency / 1e6}]]

@@ -29,7 +29,7 @@ xbufdn trimlow_in 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
 
 xtrim vdd vref trimhigh trimlow trimlow trimhigh trimlow 0 lintock_trim
 * the core as drawn, so that the ramp node carries its wiring
-xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd 0 lintock_core
+xcore vref vctrl nbias pbias rstb hold cmp up dn dec en trimlow vdd 0 lintock_core
 * trim wire, estimated
 cw_vref vref 0 12f
 

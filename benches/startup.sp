@@ -19,9 +19,13 @@ ven en_in 0 pwl(0 0 {t_on} 0 {t_on+50p} {vdd} {t_off} {vdd} {t_off+50p} 0 {t_aga
 xdrive_en en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 
 * logic, its drivers and its clock pins
-xlogic clk en dec rstb hold cmp up dn lock vdd vss lintock_logic
+* 100 MHz range
+vrange range_in 0 0
+xdrive_range range_in vss vss vdd vdd range sky130_fd_sc_hd__buf_2
 
-xdut en trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock
+xlogic clk en range dec rstb hold cmp up dn lock vdd vss lintock_logic
+
+xdut en range trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss lintock
 
 * every capacitor starts discharged
 .save v(up) v(lock) v(en)
