@@ -37,7 +37,8 @@ First review
      - LOCK falling after four equal decisions trips on decision noise in lock.
      - medium
      - LOCK falls after six equal decisions.
-     - the model's long LOCK record with seeded noise (not built yet).
+     - the model's long records with seeded decision noise (make model_records), whose LOCK falls
+       are counted in the model's reference.
    * - 4
      - A trim search that locks every code from enable, and a long supply-current run, overrun CI.
      - high
@@ -48,7 +49,7 @@ First review
      - A model that takes only R, C and m misses ramp-node parasitics and kickback by 1% to 2.5%.
      - high
      - The model takes the ramp interval at balance from the ramp bench at the same corner.
-     - model_agreement row (model not built yet).
+     - model_agreement row, at every corner.
    * - 6
      - Kickback of the comparator is twice as large on VREF as on the ramp, moving ss against tt by 0.6%.
      - high
@@ -70,7 +71,7 @@ First review
      - Decision noise was left out of the dither budget, which then reaches 0.42% to 0.48%.
      - medium
      - Pump step about 0.07% of f, up and down within 5%.
-     - dither row on transistors; the model's long dither record (not built yet).
+     - dither row on transistors; the model's long records with decision noise (make model_records).
 
 Second review
 -------------
@@ -115,8 +116,9 @@ Second review
    * - 5
      - With EN tied high during power-up, nothing resets the logic and LOCK can start high.
      - medium
-     - The datasheet requires EN low until VDD has reached 1.62 V (no power-on reset yet).
-     - listed in signoff/pending until a power-on reset or its test exists.
+     - The datasheet requires EN low until VDD has reached 1.62 V. A power-on clear is later work; the
+       specification asks for none, so it is not a pending row.
+     - none yet; the datasheet's pin table states the requirement.
 
 Review of the layout and model plan
 -----------------------------------
