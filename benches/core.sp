@@ -32,7 +32,7 @@ xunit unit 0 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_unit_length}
 vbase base 0 1
 xbase base 0 0 sky130_fd_pr__res_high_po w={trim_width} l={trim_base_length}
 vcap cap 0 dc 0 ac 1
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 
 * logic signals through the cells that drive them
 ven en_in 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -50,7 +50,8 @@ xbufcmp cmp_in 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 xbufup pump_in 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
 xbufdn pump_in 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
 
-xcore vref vctrl nbias pbias rstb hold cmp up dn dec en vdd 0 lintock_core
+* RANGE low: the 100 MHz range
+xcore vref vctrl nbias pbias rstb hold cmp up dn dec en 0 vdd 0 lintock_core
 
 * logic input on the decision
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
@@ -60,7 +61,7 @@ op
 let ohms = 13 / -i(vunit) + 5 / -i(vbase)
 set ohms = "$&ohms"
 ac lin 1 1meg 1meg
-let farads = 4 * -imag(i(vcap)) / (2 * pi * 1e6)
+let farads = 2 * -imag(i(vcap)) / (2 * pi * 1e6)
 set farads = "$&farads"
 
 save dec

@@ -22,8 +22,9 @@ lbreak out inn 1g
 vinject inject 0 dc 0 ac 1
 cinject inject inn 1
 
-* dump node: switch junctions, pump source drains and wire, estimated
-cw_dump out 0 25f
+* dump node: the extracted wiring of dump, nup and ndn in the core (66, 19 and 5 fF), and the junctions
+* of the switches, the up slices and the sink's cascode, estimated
+cw_dump out 0 110f
 
 .control
 ac dec 40 1k 10g

@@ -87,6 +87,7 @@ set track_en [expr {$row - 11.0}]
 set track_up [expr {$row - 13.5}]
 set track_dn [expr {$row - 16.0}]
 set track_vdd [expr {$row - 19.5}]
+set track_range [expr {$row - 22.5}]
 set rail_bottom [expr {1.0 + $rail / 2}]
 set rail_top [expr {$row_top + 3.0 + $rail / 2}]
 hwire metal3 1.0 [expr {$right - 1.0}] $rail_bottom $rail
@@ -132,7 +133,7 @@ foreach {name track} [list NBIAS $track_nbias PBIAS $track_pbias EN $track_en] {
     set xs [list [drop lintock_ref $name $track] [drop lintock_pump $name $track] [expr {$right - 0.5}]]
     hwire metal3 [expr {min([lindex $xs 0], [lindex $xs 1])}] [expr {$right - 0.5}] $track
 }
-foreach {name track} [list UP $track_up DN $track_dn] {
+foreach {name track} [list UP $track_up DN $track_dn RANGE $track_range] {
     hwire metal3 [drop lintock_pump $name $track] [expr {$right - 0.5}] $track
 }
 
@@ -179,7 +180,7 @@ proc port_label {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.5um 0 0 0 c $layer
 }
-foreach {name track} [list NBIAS $track_nbias PBIAS $track_pbias EN $track_en UP $track_up DN $track_dn] {
+foreach {name track} [list NBIAS $track_nbias PBIAS $track_pbias EN $track_en UP $track_up DN $track_dn RANGE $track_range] {
     port_label $name metal3 [expr {$right - 1.5}] [expr {$track - 0.3}] [expr {$right - 0.5}] [expr {$track + 0.3}]
 }
 lassign [pin_rect lintock_pump VCTRL] x1 y1 x2 y2
@@ -197,7 +198,7 @@ port_label VSS metal3 1.0 [expr {$rail_bottom - 1.0}] 3.0 [expr {$rail_bottom + 
 
 # port order of the schematic
 set order 0
-foreach name {VREF VCTRL NBIAS PBIAS RSTB HOLD CMP UP DN DEC EN VDD VSS} {
+foreach name {VREF VCTRL NBIAS PBIAS RSTB HOLD CMP UP DN DEC EN RANGE VDD VSS} {
     findlabel $name
     port make [incr order]
 }

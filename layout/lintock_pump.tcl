@@ -1,5 +1,5 @@
 set width 226.0
-set height 90.0
+set height 94.0
 
 cellname rename (UNNAMED) lintock_pump
 
@@ -170,17 +170,20 @@ proc dummy {name} {
 
 # tracks and rails
 set r0_y 60.0
-set vdd_y 88.6
-set nbias_y 85.2
-set en_y 86.0
-set pbias_y 86.8
-set up_y 86.8
-set dn_y 87.6
+set vdd_y 92.6
+set nbias_y 89.2
+set en_y 90.0
+set pbias_y 90.8
+set up_y 90.8
+set dn_y 91.6
 set ndiode_y 78.0
 set nshift_y 78.8
 set nsink_y 79.6
 set ndn_y 77.2
 set nup_y 78.8
+set slice_nup_y 80.4
+set pslice_y 81.2
+set jumper_y 87.6
 set vctrl_y 72.7
 set dump_y 73.5
 set pb_y 70.3
@@ -274,19 +277,96 @@ hwire metal1 [expr {[finger Mshift 0] - 0.25}] [expr {[finger Msinkcascode 0] + 
 hwire metal1 [expr {[col Mshift 0] - 0.18}] [expr {[col Msinkdiode_d 0] + 0.18}] $nshift_y
 hwire metal1 [expr {[col Msink_a 0] - 0.18}] [expr {[col Msinkcascode 0] + 0.18}] $nsink_y
 
-# up source and its replica
-mos Mreplica sky130_fd_pr__pfet_01v8_lvt 86.0 81.0 2 3.75 1
-mos Mup sky130_fd_pr__pfet_01v8_lvt 91.18 81.0 2 3.75 1
-to_ring Mreplica 1
-to_ring Mup 1
-hwire metal1 [expr {[finger Mreplica 0] - $dev(Mreplica,pad)}] \
-    [expr {[finger Mup 0] + $dev(Mup,pad)}] [gate Mup] 0.23
-drop 89.0 [gate Mreplica] $pbias_y
-col_drop Mreplica 0 [centre Mreplica] $ndiode_y
-col_drop Mup 0 [centre Mup] $nup_y
-hwire metal1 86.0 96.36 $dev(Mup,ring) 0.3
-foreach x {87.2 95.0} {
-    drop $x $dev(Mup,ring) $vdd_y
+# up source and replica, four slices each in one row between dummies: the pair left on with RANGE high
+# sits in the middle, and the two sets share one centroid
+set slots {dummy_slice_left Mup2 Mreplica2 Mreplica3 Mup1 Mreplica1 Mup3 Mup4 Mreplica4 dummy_slice_right}
+set k 0
+foreach slot $slots {
+    mos $slot sky130_fd_pr__pfet_01v8_lvt [expr {0.615 + 9.43 * $k}] 82.065 1.05 7.88 1
+    incr k
+}
+foreach slot $slots {
+    if {[string match dummy* $slot]} {
+        dummy $slot
+        continue
+    }
+    to_ring $slot 1
+    col_drop $slot 0 [centre $slot] [expr {[string match Mup* $slot] ? $slice_nup_y : $ndiode_y}]
+    set gate_track [expr {[string index $slot end] == 1 ? $pbias_y : $pslice_y}]
+    drop $dev($slot,x) [gate $slot] $gate_track
+}
+hwire metal1 [expr {$dev(dummy_slice_left,x) - 4.0}] [expr {$dev(dummy_slice_right,x) + 4.0}] $dev(Mup1,ring) 0.3
+foreach x {5.0 35.0 60.0 88.0} {
+    drop $x $dev(Mup1,ring) $vdd_y
+}
+hwire metal1 [expr {[col Mup2 0] - 0.18}] 95.38 $slice_nup_y
+hwire metal1 [expr {$dev(Mup2,x) - 0.18}] 94.88 $pslice_y
+drop 95.2 $slice_nup_y $nup_y
+
+# RANGE: its complement, the transmission gate from PBIAS to the gated slices and the clamp that holds
+# them at VDD, nfets below and pfets above, with the gates joined on lanes between the rows
+foreach {name type x y w} {
+    Minvn_rangeb sky130_fd_pr__nfet_01v8 96.0 80.6 0.42
+    Mpassn sky130_fd_pr__nfet_01v8_lvt 99.4 80.6 0.42
+    Minvp_rangeb sky130_fd_pr__pfet_01v8 96.0 84.3 0.84
+    Mpassp sky130_fd_pr__pfet_01v8 99.4 84.3 0.42
+    Mclampslice sky130_fd_pr__pfet_01v8 102.3 84.3 0.42
+} {
+    mos $name $type $x $y $w 0.15 1
+}
+rect nwell 94.9 83.85 104.2 86.715
+foreach name {Minvn_rangeb Minvp_rangeb Mclampslice} {
+    to_ring $name 0
+}
+set lane_rangeb 83.75
+set lane_range [gate Minvp_rangeb]
+
+# complement: gates joined as in the other complements, output on a met2 column
+set x [col Minvn_rangeb 1]
+via 1 $x [centre Minvn_rangeb] v
+via 1 $x [centre Minvp_rangeb] v
+vwire metal2 $x [centre Minvn_rangeb] [centre Minvp_rangeb]
+set x_gate $dev(Minvn_rangeb,x)
+rect metal1 [expr {$x_gate - 0.145}] [expr {[gate Minvn_rangeb] - 0.115}] \
+    [expr {$x_gate + 0.145}] [expr {[gate Minvp_rangeb] + 0.115}]
+
+# RANGE from its pin to the complement and to the pass pfet
+vwire metal2 95.35 82.75 $height
+via 1 95.35 82.75
+hwire metal1 95.17 $x_gate 82.75 0.23
+hwire metal1 $x_gate [expr {$dev(Mpassp,x) + 0.145}] $lane_range 0.23
+
+# rangeb to the pass nfet and the clamp
+rect metal2 [expr {$x - 0.13}] [expr {$lane_rangeb - 0.13}] 97.73 [expr {$lane_rangeb + 0.13}]
+via 1 97.6 $lane_rangeb
+hwire metal1 97.42 [expr {$dev(Mclampslice,x) + 0.145}] $lane_rangeb 0.23
+set y [gate Mpassn]
+hwire metal1 99.335 [expr {$dev(Mpassn,x) + 0.145}] $y 0.23
+vwire metal1 99.45 [expr {$y - 0.115}] [expr {$lane_rangeb + 0.115}] 0.23
+vwire metal1 $dev(Mclampslice,x) [expr {$lane_rangeb - 0.115}] [expr {$lane_range + 0.115}] 0.29
+
+# PBIAS into the pass gate from the top track, pslice out over the pfets to the slices' track
+set x [col Mpassn 0]
+via 1 $x [centre Mpassn] v
+via 1 $x [centre Mpassp] v
+vwire metal2 $x [centre Mpassn] $pbias_y
+via 1 $x $pbias_y
+foreach name {Mpassn Mpassp Mclampslice} {
+    via 1 [col $name 1] [centre $name] v
+}
+vwire metal2 [col Mpassn 1] [centre Mpassn] $jumper_y
+vwire metal2 [col Mclampslice 1] [centre Mclampslice] $jumper_y
+via 1 [col Mpassn 1] $jumper_y
+via 1 [col Mclampslice 1] $jumper_y
+drop 94.7 $jumper_y $pslice_y
+hwire metal1 94.52 [expr {[col Mclampslice 1] + 0.18}] $jumper_y
+
+# supplies of the RANGE devices: nfet rings to the VSS rail, pfet rings to the VDD track
+hwire metal1 95.79 101.3 $dev(Minvn_rangeb,ring) 0.3
+via 1 98.2 $dev(Minvn_rangeb,ring)
+vwire metal2 98.2 $dev(Minvn_rangeb,ring) $r0_y 0.4
+foreach {name x} {Minvp_rangeb 95.95 Mpassp 101.0 Mclampslice 103.9} {
+    drop $x $dev($name,ring) $vdd_y
 }
 
 # steering switches, the up pair drawn like the down pair
@@ -306,7 +386,7 @@ to_ring Mclamp 1
 col_drop Mclamp 0 [centre Mclamp] $vctrl_y
 via 1 $dev(Mclamp,x) [gate Mclamp]
 hwire metal1 [expr {[col Msinkcascode 1] - 0.18}] [expr {[col Mdndump 0] + 0.18}] $ndn_y
-hwire metal1 [expr {[col Mup 0] - 0.18}] [expr {[col Mupdump 0] + 0.18}] $nup_y
+hwire metal1 95.02 [expr {[col Mupdump 0] + 0.18}] $nup_y
 
 # complements of UP, DN and EN, each output straight above the gate it drives
 foreach {in out x} {upb Mupdump 106.11 dnb Mdndump 109.27 enb Mclamp 113.205} {
@@ -456,7 +536,7 @@ hwire metal1 106.4 161.15 $dump_y
 # top tracks from the pins on the left
 hwire metal1 11.7 126.2 $nbias_y
 hwire metal1 27.82 120.43 $en_y
-hwire metal1 19.82 89.18 $pbias_y
+hwire metal1 19.82 [expr {[col Mpassn 0] + 0.18}] $pbias_y
 hwire metal1 0.6 225.4 $vdd_y 1.2
 
 # pins
@@ -465,23 +545,24 @@ proc pin {name index x1 y1 x2 y2} {
     label $name FreeSans 0.4um 0 0 0 c metal2
     port make $index
 }
-pin UP 1 139.7 86.5 140.3 $height
+pin UP 1 139.7 90.5 140.3 $height
 via 1 140.0 $up_y
-pin DN 2 145.7 87.3 146.3 $height
+pin DN 2 145.7 91.3 146.3 $height
 via 1 146.0 $dn_y
 pin VCTRL 3 222.2 28.6 $width 30.2
-pin NBIAS 4 11.7 84.9 12.3 $height
+pin NBIAS 4 11.7 88.9 12.3 $height
 via 1 12.0 $nbias_y
-pin PBIAS 5 19.7 86.5 20.3 $height
+pin PBIAS 5 19.7 90.5 20.3 $height
 via 1 20.0 $pbias_y
-pin EN 6 27.7 85.7 28.3 $height
+pin EN 6 27.7 89.7 28.3 $height
 via 1 28.0 $en_y
-pin VDD 7 50.0 88.0 80.0 $height
+pin RANGE 7 95.05 92.6 95.65 $height
+pin VDD 8 50.0 92.0 80.0 $height
 for {set x 51.0} {$x < 80.0} {set x [expr {$x + 2.0}]} {
     via 1 $x $vdd_y
 }
 port use power
-pin VSS 8 20.0 0.0 200.0 2.0
+pin VSS 9 20.0 0.0 200.0 2.0
 port use ground
 
 snap internal

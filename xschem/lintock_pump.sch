@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {up source and its replica, L=3.75 for a current
-near I_B/15 and a step near 0.07% of f} -140 -900 0 0 0.25 0.25 {}
 T {self-cascoded sink, bottom devices at equal drain voltages,
 flat from VCTRL = 0.15 V to 0.7 V. W=8 L=1 cascodes, since
 W=16 lost 12% of a down step at 0.15 V in triode} -460 60 0 0 0.25 0.25 {}
@@ -17,17 +15,17 @@ T {Cp, sixteen 25 um units alike, 20.3 pF,
 under the kit's 30 um limit for one MIM} 760 -680 0 0 0.25 0.25 {}
 T {long L on the clamp keeps its
 leakage off Cp at 105 C} 1580 -120 0 0 0.25 0.25 {}
-N -700 -820 -500 -820 {}
-N -500 -820 200 -820 {}
-N -500 -820 -500 -780 {}
-N 200 -820 200 -780 {}
-N -500 -750 -530 -750 {}
-N 200 -750 230 -750 {}
-N -460 -750 -400 -750 {}
-N -400 -750 160 -750 {}
-N -700 -700 -400 -700 {}
-N -400 -700 -400 -750 {}
-N -500 -720 -500 -220 {}
+T {four slices each of Mreplica and Mup, W=1.05 L=7.88: in all the W/L of a
+W=2 L=3.75 device for a current near I_B/15, and that device's area in each
+slice, so the up and replica slices left on at 25 MHz match as whole devices} 180 -1240 0 0 0.25 0.25 {}
+T {slices 2 to 4 off with RANGE high, a quarter of the
+current at the same density; down follows the replica} 180 -820 0 0 0.25 0.25 {}
+T {transmission gate, no current: the lvt nfet passes PBIAS
+at ss (0.76 V), where a standard one left the gates 18 mV
+high 1 us after RANGE fell; the pfet passes it at ff (1.4 V)} -420 -1300 0 0 0.25 0.25 {}
+T {clamp holds the idle
+slice gates at VDD} -200 -1230 0 0 0.25 0.25 {}
+T {complement} -620 -1230 0 0 0.25 0.25 {}
 N -500 -220 -500 -180 {}
 N -500 -220 -420 -220 {}
 N -420 -220 -420 -150 {}
@@ -40,7 +38,6 @@ N -420 -150 160 -150 {}
 N -460 -50 -420 -50 {}
 N -420 -50 160 -50 {}
 N -420 -150 -420 -50 {}
-N 200 -720 200 -680 {}
 N 100 -680 200 -680 {}
 N 200 -680 300 -680 {}
 N 100 -680 100 -650 {}
@@ -190,18 +187,76 @@ N 1420 -580 1420 -550 {}
 N 1420 -490 1420 20 {}
 N 1460 -580 1460 -550 {}
 N 1460 -490 1460 20 {}
-C {ipin.sym} -700 -700 0 0 {name=p5 lab=PBIAS}
+N -700 -960 680 -960 {}
+N -580 -960 -580 -930 {}
+N -580 -870 -580 -840 {}
+N -580 -900 -550 -900 {}
+N -700 -900 -620 -900 {}
+N -420 -960 -420 -930 {}
+N -420 -870 -420 -840 {}
+N -420 -900 -390 -900 {}
+N -480 -900 -460 -900 {}
+N -260 -960 -260 -930 {}
+N -260 -870 -260 -840 {}
+N -260 -900 -230 -900 {}
+N -320 -900 -300 -900 {}
+N -100 -960 -100 -930 {}
+N -100 -870 -100 -840 {}
+N -100 -900 -70 -900 {}
+N -160 -900 -140 -900 {}
+N -580 -840 -500 -840 {}
+N -500 -840 -100 -840 {}
+N 200 -960 200 -930 {}
+N 200 -870 200 -840 {}
+N 200 -900 230 -900 {}
+N 140 -900 160 -900 {}
+N 360 -960 360 -930 {}
+N 360 -870 360 -840 {}
+N 360 -900 390 -900 {}
+N 300 -900 320 -900 {}
+N 520 -960 520 -930 {}
+N 520 -870 520 -840 {}
+N 520 -900 550 -900 {}
+N 460 -900 480 -900 {}
+N 680 -960 680 -930 {}
+N 680 -870 680 -840 {}
+N 680 -900 710 -900 {}
+N 620 -900 640 -900 {}
+N 200 -840 680 -840 {}
+N -500 -840 -500 -220 {}
+N 200 -840 200 -680 {}
+N -700 -1080 -600 -1080 {}
+N -600 -1130 -600 -1080 {}
+N -600 -1080 -600 -1030 {}
+N -600 -1130 -580 -1130 {}
+N -600 -1030 -580 -1030 {}
+N -540 -1100 -540 -1080 {}
+N -540 -1080 -540 -1060 {}
+N -540 -1080 -460 -1080 {}
+N -540 -1180 -540 -1160 {}
+N -540 -1000 -540 -980 {}
+N -540 -1130 -510 -1130 {}
+N -540 -1030 -510 -1030 {}
+N -340 -1180 -340 -1160 {}
+N -340 -1000 -340 -980 {}
+N -340 -1100 -340 -1080 {}
+N -340 -1080 -340 -1060 {}
+N -340 -1130 -310 -1130 {}
+N -340 -1030 -310 -1030 {}
+N -400 -1130 -380 -1130 {}
+N -400 -1030 -380 -1030 {}
+N -140 -1180 -140 -1160 {}
+N -140 -1100 -140 -1080 {}
+N -340 -1080 -140 -1080 {}
+N -140 -1080 -60 -1080 {}
+N -140 -1130 -110 -1130 {}
+N -200 -1130 -180 -1130 {}
 C {ipin.sym} -700 -620 0 0 {name=p1 lab=UP}
 C {ipin.sym} -700 -280 0 0 {name=p2 lab=DN}
 C {ipin.sym} -700 -120 0 0 {name=p6 lab=EN}
 C {ipin.sym} -700 -80 0 0 {name=p4 lab=NBIAS}
 C {opin.sym} 1900 -580 0 0 {name=p3 lab=VCTRL}
-C {iopin.sym} -700 -820 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -700 20 0 1 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -750 0 1 {name=Mreplica L=3.75 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -530 -750 0 0 {name=l1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -750 0 0 {name=Mup L=3.75 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 230 -750 0 1 {name=l2 lab=VDD}
 C {lab_wire.sym} -460 -220 0 0 {name=l3 lab=ndiode}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -150 0 1 {name=Mshift L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -530 -150 0 0 {name=l4 lab=VSS}
@@ -268,3 +323,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -520 0 0 {name=Cpump12 model=cap_mim_m3_1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -520 0 0 {name=Cpump13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -520 0 0 {name=Cpump14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -520 0 0 {name=Cpump15 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X hide_texts=true}
+C {iopin.sym} -700 -960 0 1 {name=p7 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -900 0 0 {name=Mreplica1 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -550 -900 0 1 {name=l101 lab=VDD}
+C {ipin.sym} -700 -900 0 0 {name=p5 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -440 -900 0 0 {name=Mreplica2 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -390 -900 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} -480 -900 0 0 {name=l104 lab=pslice}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -900 0 0 {name=Mreplica3 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -230 -900 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} -320 -900 0 0 {name=l106 lab=pslice}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -900 0 0 {name=Mreplica4 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -70 -900 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} -160 -900 0 0 {name=l108 lab=pslice}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -900 0 0 {name=Mup1 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 230 -900 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 140 -900 0 0 {name=l110 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -900 0 0 {name=Mup2 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 390 -900 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 300 -900 0 0 {name=l112 lab=pslice}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -900 0 0 {name=Mup3 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 550 -900 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 460 -900 0 0 {name=l114 lab=pslice}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -900 0 0 {name=Mup4 L=7.88 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 710 -900 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 620 -900 0 0 {name=l116 lab=pslice}
+C {lab_wire.sym} -300 -840 0 0 {name=l51 lab=ndiode}
+C {lab_wire.sym} 500 -840 0 0 {name=l52 lab=nup}
+C {ipin.sym} -700 -1080 0 0 {name=p9 lab=RANGE}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -1130 0 0 {name=Minvp_rangeb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -560 -1030 0 0 {name=Minvn_rangeb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 -1180 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} -510 -1130 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} -540 -980 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} -510 -1030 0 1 {name=l120 lab=VSS}
+C {lab_wire.sym} -480 -1080 0 0 {name=l53 lab=rangeb}
+C {lab_pin.sym} -460 -1080 0 1 {name=l121 lab=rangeb}
+C {sky130_fd_pr/pfet_01v8.sym} -360 -1130 0 0 {name=Mpassp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 -1030 0 0 {name=Mpassn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -340 -1180 0 0 {name=l122 lab=PBIAS}
+C {lab_pin.sym} -340 -980 0 0 {name=l123 lab=PBIAS}
+C {lab_pin.sym} -310 -1130 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} -310 -1030 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} -400 -1130 0 0 {name=l126 lab=RANGE}
+C {lab_pin.sym} -400 -1030 0 0 {name=l127 lab=rangeb}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -1130 0 0 {name=Mclampslice L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -1180 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} -110 -1130 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} -200 -1130 0 0 {name=l130 lab=rangeb}
+C {lab_pin.sym} -60 -1080 0 1 {name=l131 lab=pslice}
+C {lab_wire.sym} -240 -1080 0 0 {name=l54 lab=pslice}
