@@ -487,14 +487,15 @@ proc loop::vco_staircase {code levels} {
 
 # the pump's steps at a VCTRL: up and down pulses of one and two periods, each read as the change of
 # VCTRL less the drift before it, give the charge per second of pulse and the charge of each edge pair.
-# The sink's diode gate carries about 9 pF on a replica current of a few uA and takes 2.5 us from
-# enable to settle, so the pulses start after 3 us; its settled level is returned for other runs. In
-# the 25 MHz range the replica carries a quarter of the current and the gate takes longer.
+# The sink's diode gate carries about 9 pF on a replica current of about 1 uA and takes 3.6 us from
+# enable to settle at ss, so the pulses start after 5 us; its settled level is returned for other runs.
+# At a quarter of the current it would take 12 us from enable, so in the 25 MHz range RANGE rises at
+# 3 us, from the settled gate, which then settles within 6 us, and the pulses start at 10 us.
 proc loop::pump_steps {code vctrl period} {
   variable sink_gate
   variable range
-  set settle [expr {$range ? 8e-6 : 3e-6}]
-  set gap 100e-9
+  set settle [expr {$range ? 10e-6 : 5e-6}]
+  set gap [expr {$range ? 200e-9 : 100e-9}]
   set widths [list $period [expr {2 * $period}]]
   set pulses {}
   set time $settle
@@ -516,10 +517,16 @@ proc loop::pump_steps {code vctrl period} {
     lappend sources "v$direction ${direction}_in 0 pwl([join $points])" \
       "xdrive_$direction ${direction}_in vss vss vddtb vddtb $direction sky130_fd_sc_hd__buf_2"
   }
+  if {$range} {
+    lappend sources "vrange range_in 0 pwl(0 0 3u 0 3.05u {vdd})" \
+      "xdrive_range range_in vss vss vddtb vddtb range sky130_fd_sc_hd__buf_2"
+  } else {
+    lappend sources [range_pin]
+  }
   set lines [list [preamble "pump steps"] [kit_cells] [trim_pins $code] [enable 0.5e-9] {*}$sources \
     "vrstb rstb vss 0" "vhold hold vddtb 0" "vcmp cmp vss 0" \
     "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
-    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en range vdd vss lintock_core" [range_pin] \
+    "xcore vref vctrl nbias pbias rstb hold cmp up dn dec en range vdd vss lintock_core" \
     "cw_vref vref vss 12f" "cw_vctrl vctrl vss 10f" \
     "xdecload dec vss vss vdd vdd decload sky130_fd_sc_hd__buf_1" \
     ".ic v(vctrl)=$vctrl" ".save v(vctrl) v($sink_gate)" ".control" "tran 50p $stop 0 1n uic" \
