@@ -57,6 +57,7 @@ xcore vref vctrl nbias pbias rstb hold cmp up dn dec en 0 vdd 0 lintock_core
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 
 .control
+set num_threads=1
 op
 let ohms = 13 / -i(vunit) + 5 / -i(vbase)
 set ohms = "$&ohms"

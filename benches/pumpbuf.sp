@@ -27,6 +27,7 @@ cinject inject inn 1
 cw_dump out 0 110f
 
 .control
+set num_threads=1
 ac dec 40 1k 10g
 let gain = -v(out) / v(inn)
 let gain_db = db(gain)

@@ -37,6 +37,7 @@ cw_vref vref 0 12f
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 
 .control
+set num_threads=1
 save dec
 * ten halvings of 100 to 260 ns leave 0.16 ns, a tenth of the spread between samples
 let low = 100

@@ -129,6 +129,9 @@ proc loop::enable {low_until} {
 proc loop::run {name text} {
   set folder [need SIGNOFF_DIR]
   set deck [file join $folder $name.sp]
+
+  # one thread a run, where ngspice's own default is two
+  if {![regsub {\n\.control\n} $text "\n.control\nset num_threads=1\n" text]} { error "the deck $name has no control section" }
   set handle [open $deck w]
   puts $handle $text
   puts $handle ".end"
