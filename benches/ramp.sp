@@ -39,11 +39,12 @@ xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save dec
-* ten halvings of 100 to 260 ns leave 0.16 ns, a tenth of the spread between samples
-let low = 100
-let high = 260
+* eight halvings of 140 to 180 ns leave 0.16 ns, a tenth of the spread between samples; the bracket
+* spans more than ten times that spread each way
+let low = 140
+let high = 180
 let step = 0
-while step < 10
+while step < 8
   let middle = (low + high) / 2
   let seconds = middle * 1e-9
   alterparam tramp = $&seconds
@@ -64,8 +65,8 @@ end
 let interval = (low + high) / 2
 
 * an interval at either end of the search is no measurement, so no figure is printed
-if interval > 100.5
-  if interval < 259.5
+if interval > 140.5
+  if interval < 179.5
     echo interval_ns = $&interval
   end
 end
