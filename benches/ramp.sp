@@ -38,13 +38,22 @@ xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save dec
-* eight halvings of 140 to 180 ns leave 0.16 ns, a tenth of the spread between samples; the bracket
-* spans more than ten times that spread each way
-let low = 140
-let high = 180
+save dec xcore.vramp xcore.vrefs
+
+* first estimate: a 160 ns ramp extended along its slope to the held reference
+tran 0.2n 985n
+meas tran early find v(xcore.vramp) at=740n
+meas tran late find v(xcore.vramp) at=840n
+meas tran held find v(xcore.vramp) at=868n
+meas tran reference find v(xcore.vrefs) at=868n
+let estimate = 160 + (held - reference) / ((early - late) / 100)
+
+* seven halvings of 16 ns about the estimate leave 0.125 ns, a tenth of the spread between samples;
+* the estimate lies within 2 ns of the decision at every corner
+let low = estimate - 8
+let high = estimate + 8
 let step = 0
-while step < 8
+while step < 7
   let middle = (low + high) / 2
   let seconds = middle * 1e-9
   alterparam tramp = $&seconds
@@ -65,8 +74,8 @@ end
 let interval = (low + high) / 2
 
 * an interval at either end of the search is no measurement, so no figure is printed
-if interval > 140.5
-  if interval < 179.5
+if interval > estimate - 7.75
+  if interval < estimate + 7.75
     echo interval_ns = $&interval
   end
 end
