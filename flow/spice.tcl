@@ -3,6 +3,7 @@
 package require json
 
 lassign $argv source target
+set order {clk en range dec rstb hold cmp up dn lock}
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # port order of every kit cell
@@ -19,7 +20,7 @@ close $handle
 set module [dict get $design modules lintock_ctrl]
 
 # nets by bit number, named after the ports where there is one
-set names [dict create 0 VGND 1 VPWR]
+set names [dict create 0 vss 1 vdd]
 set ports {}
 dict for {port entry} [dict get $module ports] {
   set bits [dict get $entry bits]
@@ -27,13 +28,15 @@ dict for {port entry} [dict get $module ports] {
   dict set names [lindex $bits 0] $port
   lappend ports $port
 }
+# the benches connect the subcircuit by position
+if {$ports ne $order} { error "the netlist's ports are '$ports', not '$order'" }
 proc net {bit} {
   if {![dict exists $::names $bit]} { dict set ::names $bit n$bit }
   return [dict get $::names $bit]
 }
 
 set lines [list "* lintock_ctrl as sky130_fd_sc_hd cells, written by flow/spice.tcl from the Yosys netlist" \
-  ".subckt lintock_ctrl [join $ports] VPWR VGND"]
+  ".subckt lintock_ctrl [join $ports] vdd vss"]
 set index 0
 dict for {instance cell} [dict get $module cells] {
   set type [dict get $cell type]
@@ -42,8 +45,8 @@ dict for {instance cell} [dict get $module cells] {
   set nodes {}
   foreach pin [dict get $orders $type] {
     switch -- $pin {
-      VPWR - VPB { lappend nodes VPWR }
-      VGND - VNB { lappend nodes VGND }
+      VPWR - VPB { lappend nodes vdd }
+      VGND - VNB { lappend nodes vss }
       default {
         # an output that Yosys left open, such as the spare side of a tie cell
         if {![dict exists $connections $pin]} {

@@ -1,6 +1,7 @@
 module lintock_ctrl (
     input  logic clk,
     input  logic en,
+    input  logic range,
     input  logic dec,
     output logic rstb,
     output logic hold,
@@ -10,13 +11,8 @@ module lintock_ctrl (
     output logic lock
 );
 
-  localparam int unsigned Periods = 20;
-  localparam int unsigned HoldPeriod = 16;
-  localparam int unsigned ComparePeriod = 17;
-  localparam int unsigned ResetPeriod = 18;
-  localparam int unsigned PumpPeriod = 19;
   localparam int unsigned LockRise = 8;
-  localparam int unsigned LockFall = 6;
+  localparam int unsigned LockFall = 10;
 
   // enable release
   // EN clears at once; the release waits two edges so that no register leaves reset metastable
@@ -30,54 +26,102 @@ module lintock_ctrl (
 
   assign run = release_sync[1];
 
+  // range select
+  // RANGE is asynchronous to CLK; the counter takes it from the second flop. A change of the
+  // synchronised range restarts the interval in the reset phase at the next edge, so a ramp cut short
+  // is never compared. EN low clears the range to 100 MHz, so an enable with RANGE high starts that way.
+  logic [1:0] range_sync;
+  logic       next_range;
+  logic       interval_range;
+  logic       restart;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) range_sync <= 2'b00;
+    else range_sync <= {range_sync[0], range};
+  end
+
+  assign next_range = range_sync[1];
+  assign restart = next_range != interval_range;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) interval_range <= 1'b0;
+    else if (run) interval_range <= next_range;
+  end
+
   // interval counter
-  // the first interval after release starts in the reset phase, so the ramp is precharged
-  logic [4:0] period;
-  logic [4:0] period_next;
+  // counts down the periods left, so that hold, compare, reset and pump are the same counts in both
+  // ranges and only the reload (19 or 7) depends on the range. It runs one period ahead of the phase
+  // outputs, which are decoded from it straight from its flops, and the reload is flagged a period
+  // early (high through every reset period). The first interval after release starts in the reset
+  // phase, so the ramp is precharged.
+  localparam logic [4:0] Hold = 5'd3;
+  localparam logic [4:0] Compare = 5'd2;
+  localparam logic [4:0] Reset = 5'd1;
+  localparam logic [4:0] Pump = 5'd0;
 
-  assign period_next = (period == 5'(Periods - 1)) ? 5'd0 : period + 5'd1;
+  logic [4:0] next_left;
+  logic       reload;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) period <= 5'(ResetPeriod);
-    else if (run) period <= period_next;
-  end
-
-  // decision flag
-  // high through each reset period that follows a compare, so the edge into the pump period takes the
-  // decision; it is registered a period early to keep the period decode off the lock detector's enables
-  logic decide;
-
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) decide <= 1'b0;
-    else decide <= run && period == 5'(ComparePeriod);
-  end
-
-  // phase outputs
-  // registered from the next period, so every switch sees one clean edge
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      rstb <= 1'b0;
-      hold <= 1'b1;
-      cmp  <= 1'b0;
-      up   <= 1'b0;
-      dn   <= 1'b0;
+      next_left <= Pump;
+      reload    <= 1'b1;
     end else if (run) begin
-      rstb <= !(period_next == 5'(ResetPeriod) || period_next == 5'(PumpPeriod));
-      hold <= period_next >= 5'(HoldPeriod);
-      cmp  <= period_next == 5'(ComparePeriod);
-      up   <= decide && dec;
-      dn   <= decide && !dec;
+      if (restart) next_left <= Pump;
+      else if (reload) next_left <= next_range ? 5'd7 : 5'd19;
+      else next_left <= next_left - 5'd1;
+      reload <= restart || next_left == Reset;
     end
   end
 
+  // phase outputs
+  // registered, so every switch sees one clean edge; a restart enters the reset phase and drops a
+  // decision still waiting for its pump period. The decision flag is high through each reset period
+  // that follows a compare, so the edge into the pump period takes the decision.
+  logic decide;
+  logic up_pulse;
+  logic dn_pulse;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      rstb     <= 1'b0;
+      hold     <= 1'b1;
+      cmp      <= 1'b0;
+      decide   <= 1'b0;
+      up_pulse <= 1'b0;
+      dn_pulse <= 1'b0;
+    end else if (run) begin
+      rstb     <= !restart && next_left > Reset;
+      hold     <= restart || next_left <= Hold;
+      cmp      <= !restart && next_left == Compare;
+      decide   <= !restart && cmp;
+      up_pulse <= !restart && decide && dec;
+      dn_pulse <= !restart && decide && !dec;
+    end
+  end
+
+  // half step in lock
+  // the falling edge ends a pulse that runs while LOCK is high. Each output gate sees one input
+  // change at a time, and EN low takes both inputs low, so UP and DN cannot glitch.
+  logic pump_allow;
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) pump_allow <= 1'b0;
+    else pump_allow <= !(lock && (up_pulse || dn_pulse));
+  end
+
+  assign up = up_pulse && pump_allow;
+  assign dn = dn_pulse && pump_allow;
+
   // lock detector
   // the previous decision is kept one-hot, both low before the first, so that DEC alone selects
-  // whether this decision alternates
+  // whether this decision alternates. A reset period with no decision waiting comes only after a
+  // restart or the release, and clears the history; LOCK itself falls at the restart edge.
   logic       last_high;
   logic       last_low;
   logic       alternates;
   logic [3:0] alternations;
-  logic [2:0] same_run;
+  logic [3:0] same_run;
 
   assign alternates = dec ? last_low : last_high;
 
@@ -86,20 +130,28 @@ module lintock_ctrl (
       last_high    <= 1'b0;
       last_low     <= 1'b0;
       alternations <= 4'd0;
-      same_run     <= 3'd0;
+      same_run     <= 4'd0;
       lock         <= 1'b0;
-    end else if (decide) begin
-      last_high <= dec;
-      last_low  <= !dec;
-      if (alternates) begin
-        same_run <= 3'd1;
-        if (alternations != 4'(LockRise)) alternations <= alternations + 4'd1;
-        if (alternations == 4'(LockRise - 1)) lock <= 1'b1;
-      end else begin
+    end else begin
+      if (decide) begin
+        last_high <= dec;
+        last_low  <= !dec;
+        if (alternates) begin
+          same_run <= 4'd1;
+          if (alternations != 4'(LockRise)) alternations <= alternations + 4'd1;
+          if (alternations == 4'(LockRise - 1)) lock <= 1'b1;
+        end else begin
+          alternations <= 4'd0;
+          if (same_run != 4'(LockFall)) same_run <= same_run + 4'd1;
+          if (same_run == 4'(LockFall - 1)) lock <= 1'b0;
+        end
+      end else if (reload) begin
+        last_high    <= 1'b0;
+        last_low     <= 1'b0;
         alternations <= 4'd0;
-        if (same_run != 3'(LockFall)) same_run <= same_run + 3'd1;
-        if (same_run == 3'(LockFall - 1)) lock <= 1'b0;
+        same_run     <= 4'd0;
       end
+      if (restart) lock <= 1'b0;
     end
   end
 

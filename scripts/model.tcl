@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval model {
   variable root [file normalize [file join [file dirname [info script]] ..]]
   variable sources {rtl/lintock_ctrl.sv rtl/model/lintock_analog.sv rtl/model/lintock_model.sv}
-  variable required {interval curve up_rate up_offset down_rate down_offset vctrl_max noise seed intervals enable}
+  variable required {range interval curve up_rate up_offset down_rate down_offset vctrl_max noise seed intervals enable}
   variable optional {after_lock window wave}
   # intervals in the final frequency, and the band that counts as settled
   variable final 64
@@ -36,6 +36,12 @@ proc model::number {parameters key {kind double}} {
   return $value
 }
 
+# periods in an interval: range 0 is the 100 MHz range, range 1 the 25 MHz range
+proc model::periods {range} {
+  if {$range ni {0 1}} { error "model parameter range is '$range', not 0 or 1" }
+  return [expr {$range ? 8 : 20}]
+}
+
 # the parameter file that the model reads: one "name value" a line, one "curve VCTRL F" line a point
 proc model::write_parameters {parameters path} {
   variable required
@@ -47,7 +53,9 @@ proc model::write_parameters {parameters path} {
     if {![dict exists $parameters $key]} { error "model parameter $key is missing" }
   }
 
-  set lines {}
+  # periods refuses a range other than 0 or 1
+  periods [dict get $parameters range]
+  set lines [list "range [dict get $parameters range]"]
   foreach key {interval up_rate up_offset down_rate down_offset vctrl_max noise enable} {
     lappend lines "$key [number $parameters $key]"
   }
@@ -81,8 +89,9 @@ proc model::write_parameters {parameters path} {
 }
 
 # a record of the model: the time EN rose, then one row per interval (start, f, VCTRL at the start,
-# DEC and LOCK at the end), closed by a line with the count of rows
-proc model::read_record {path} {
+# DEC and LOCK at the end), closed by a line with the count of rows. Given the count of periods in an
+# interval, every row's frequency must give the time to the next row's start.
+proc model::read_record {path {periods {}}} {
   if {![file readable $path]} { error "no model record $path" }
   set handle [open $path r]
   set lines [split [string trim [read $handle]] "\n"]
@@ -112,6 +121,15 @@ proc model::read_record {path} {
   }
   if {[llength $rows] != $count} { error "model record $path holds [llength $rows] intervals, but its end line says $count" }
   if {![llength $rows]} { error "model record $path holds no intervals" }
+
+  if {$periods ne {}} {
+    foreach row [lrange $rows 0 end-1] next [lrange $rows 1 end] {
+      set counted [expr {[lindex $row 1] * ([lindex $next 0] - [lindex $row 0])}]
+      if {abs($counted / $periods - 1) > 1e-6} {
+        error "model record $path: the interval at [lindex $row 0] s counts [format %.4g $counted] periods, not $periods"
+      }
+    }
+  }
   return [dict create enable $enable intervals $rows]
 }
 
@@ -185,7 +203,7 @@ proc model::run {parameters folder} {
   }
 
   set window [expr {[dict exists $parameters window] ? [dict get $parameters window] : 64}]
-  set result [figures [read_record $record_path] $window]
+  set result [figures [read_record $record_path [periods [dict get $parameters range]]] $window]
   if {[dict exists $parameters wave]} {
     if {![file exists $wave_path]} { error "the model wrote no waveform" }
     dict set result wave $wave_path

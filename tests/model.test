@@ -5,8 +5,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts model.tcl]
 set cases [file join $here cases]
 
-proc figures_of {name {window 64}} {
-  return [model::figures [model::read_record [file join $::cases $name]] $window]
+proc figures_of {name {window 64} {periods 20}} {
+  return [model::figures [model::read_record [file join $::cases $name] $periods] $window]
 }
 
 # final frequency and VCTRL
@@ -78,14 +78,78 @@ test model-miscounted {an end line that counts a row more than the record holds 
   model::read_record [file join $cases model_miscounted.txt]
 } -returnCodes error -match glob -result {*holds 2 intervals, but its end line says 3}
 
+# the 25 MHz range
+test model-range-frequency {the 25 MHz record, read as 8 periods an interval, ends at 25 MHz} {
+  format %.9g [dict get [figures_of model_25mhz.txt 64 8] f]
+} 25000000
+
+test model-range-lock {8 periods at a quarter of the frequency make every interval 1.6 times as long, so the lock takes 1.6 times as long after the first start} {
+  expr {abs([dict get [figures_of model_25mhz.txt 64 8] lock_s] - 1.38150578401728e-05) < 1e-12}
+} 1
+
+test model-range-periods {the 25 MHz record read as 20 periods an interval is refused} -body {
+  figures_of model_25mhz.txt 64 20
+} -returnCodes error -match glob -result {*counts 8 periods, not 20}
+
+test model-range-100mhz {the 100 MHz record read as 8 periods an interval is refused} -body {
+  figures_of model_settle.txt 64 8
+} -returnCodes error -match glob -result {*counts 20 periods, not 8}
+
 # parameter file
+set parameters {range 0 interval 160e-9 curve {0 60e6 0.5 120e6} up_rate 5e4 up_offset 0 down_rate 5e4
+  down_offset 0 vctrl_max 1.8 noise 0 seed 1 intervals 10 enable 0}
+
+test model-parameter-range {a parameter file starts with its range} {
+  model::write_parameters [dict replace $parameters range 1] [file join [temporaryDirectory] parameters.txt]
+  set handle [open [file join [temporaryDirectory] parameters.txt] r]
+  set first [gets $handle]
+  close $handle
+  set first
+} {range 1}
+
+test model-range-missing {a run with no range is refused} -body {
+  model::write_parameters [dict remove $parameters range] [file join [temporaryDirectory] parameters.txt]
+} -returnCodes error -result {model parameter range is missing}
+
+foreach garbled {2 high 1.0 -1 {}} {
+  test model-range-garbled-[expr {$garbled eq {} ? "empty" : $garbled}] "range '$garbled' is refused" -body {
+    model::write_parameters [dict replace $parameters range $garbled] [file join [temporaryDirectory] parameters.txt]
+  } -returnCodes error -result "model parameter range is '$garbled', not 0 or 1"
+}
+
 test model-parameter-missing {a parameter left out is an error} -body {
   model::write_parameters {interval 160e-9} [file join [temporaryDirectory] parameters.txt]
 } -returnCodes error -match glob -result {model parameter * is missing}
 
 test model-parameter-floor {a curve that does not start at VCTRL = 0 is an error} -body {
-  model::write_parameters {interval 160e-9 curve {0.1 60e6 0.5 120e6} up_rate 5e4 up_offset 0 down_rate 5e4
-    down_offset 0 vctrl_max 1.8 noise 0 seed 1 intervals 10 enable 0} [file join [temporaryDirectory] parameters.txt]
+  model::write_parameters [dict replace $parameters curve {0.1 60e6 0.5 120e6}] [file join [temporaryDirectory] parameters.txt]
 } -returnCodes error -match glob -result {*start at its floor*}
 
+# runs of the model in Icarus, in each range: the curve at 25 MHz is a quarter of the one at 100 MHz,
+# and the pump's rates a quarter too, so both lock at the same VCTRL
+set folder [makeDirectory model_runs]
+set locking {interval 160e-9 up_rate 3e5 up_offset 0 down_rate 3e5 down_offset 0 vctrl_max 1.8 noise 0 seed 1
+  intervals 400 after_lock 70 enable 100e-9}
+
+foreach range {0 1} target {100e6 25e6} {
+  test model-run-$range "the model in range $range locks at [expr {$target / 1e6}] MHz, and its record counts [model::periods $range] periods an interval" -body {
+    set scale [expr {$range ? 0.25 : 1.0}]
+    set curve [list 0 [expr {56e6 * $scale}] 0.4 [expr {110e6 * $scale}] 0.8 [expr {160e6 * $scale}]]
+    set rates [dict create up_rate [expr {3e5 * $scale}] down_rate [expr {3e5 * $scale}]]
+    set result [model::run [dict merge $locking $rates [dict create range $range curve $curve]] [file join $folder range$range]]
+    expr {abs([dict get $result f] / $target - 1) < 0.002}
+  } -result 1
+}
+
+test model-run-refused {the model itself refuses a range of 2} -body {
+  set image [model::compile [file join $folder range0]]
+  set path [file join $folder refused.txt]
+  set handle [open $path w]
+  puts $handle "range 2"
+  close $handle
+  exec vvp -n $image +parameters=$path +record=[file join $folder refused_record.txt]
+} -returnCodes error -match glob -result {*range must be 0 or 1*}
+
+removeDirectory model_runs
+removeFile parameters.txt
 cleanupTests

@@ -2,17 +2,18 @@
 
 module lintock_model;
 
-  localparam int Periods = 20;
   localparam real EdgeTime = 50e-12;
   localparam real Vdd = 1.8;
 
   logic en;
+  logic range = 1'b0;
   wire  clk, dec, rstb, hold, cmp, up, dn, lock;
 
   lintock_analog analog (.en, .rstb, .hold, .cmp, .up, .dn, .clk, .dec);
-  lintock_ctrl ctrl (.clk, .en, .dec, .rstb, .hold, .cmp, .up, .dn, .lock);
+  lintock_ctrl ctrl (.clk, .en, .range, .dec, .rstb, .hold, .cmp, .up, .dn, .lock);
 
   // run settings from the parameter file
+  int  periods;
   int  intervals;
   int  after_lock = 0;
   real enable;
@@ -26,8 +27,8 @@ module lintock_model;
   // parameter file
   // one parameter a line as "name value", and one "curve VCTRL F" line for each point of the ring's curve
   string given[$];
-  string required[11] = '{"interval", "curve", "up_rate", "up_offset", "down_rate", "down_offset", "vctrl_max",
-                          "noise", "seed", "intervals", "enable"};
+  string required[12] = '{"range", "interval", "curve", "up_rate", "up_offset", "down_rate", "down_offset",
+                          "vctrl_max", "noise", "seed", "intervals", "enable"};
 
   function automatic bit has(input string key);
     foreach (given[index]) if (given[index] == key) return 1'b1;
@@ -54,7 +55,10 @@ module lintock_model;
       if (fields != (key == "curve" ? 3 : 2)) $fatal(1, "%s line %0d: cannot read '%s'", path, line_number, line);
       if (key != "curve" && has(key)) $fatal(1, "%s line %0d: %s given twice", path, line_number, key);
       given.push_back(key);
-      if (key == "interval") analog.interval = first;
+      if (key == "range") begin
+        if (first != 0.0 && first != 1.0) $fatal(1, "%s line %0d: range must be 0 or 1", path, line_number);
+        range = first == 1.0;
+      end else if (key == "interval") analog.interval = first;
       else if (key == "up_rate") analog.up_rate = first;
       else if (key == "up_offset") analog.up_offset = first;
       else if (key == "down_rate") analog.down_rate = first;
@@ -122,7 +126,7 @@ module lintock_model;
   // one line per interval, written when the next one starts
   always @(posedge rstb) begin
     if (started) begin
-      $fdisplay(record, "%.12e %.10e %.9f %0d %0d", start, Periods / (analog.now() - start), start_vctrl, dec, lock);
+      $fdisplay(record, "%.12e %.10e %.9f %0d %0d", start, periods / (analog.now() - start), start_vctrl, dec, lock);
       written++;
       if (lock_time >= 0.0 && start > lock_time) since_lock++;
     end
@@ -160,6 +164,7 @@ module lintock_model;
     if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record=FILE");
     if (!$value$plusargs("wave=%s", wave_path)) wave_path = "";
     read_parameters(parameter_path);
+    periods = range ? 8 : 20;
 
     record = $fopen(record_path, "w");
     if (record == 0) $fatal(1, "cannot write %s", record_path);

@@ -2,8 +2,9 @@
 # writes the model records of model.test: run from this folder
 
 # a record from per-interval frequencies in MHz, VCTRL levels and LOCK flags; the first interval
-# starts 50 ns after EN rose at 10 ns, and each lasts 20 periods of its own frequency
-proc record {path frequencies vctrls locks {cut 0}} {
+# starts 50 ns after EN rose at 10 ns, and each lasts 20 periods of its own frequency, or 8 in the
+# 25 MHz range
+proc record {path frequencies vctrls locks {cut 0} {periods 20}} {
   set handle [open $path w]
   puts $handle "enable 1.000000000000e-08"
   puts $handle "start f vctrl dec lock"
@@ -17,7 +18,7 @@ proc record {path frequencies vctrls locks {cut 0}} {
       return
     }
     puts $handle $line
-    set start [expr {$start + 20 / ($frequency * 1e6)}]
+    set start [expr {$start + $periods / ($frequency * 1e6)}]
     incr index
   }
   puts $handle "end [llength $frequencies]"
@@ -48,6 +49,9 @@ for {set index 0} {$index < 64} {incr index} { lappend frequencies [expr {$index
 set vctrls {}
 foreach frequency $frequencies { lappend vctrls [expr {0.3 + 0.001 * ([llength $vctrls] - 56)}] }
 record model_settle.txt $frequencies $vctrls [flags 120 45]
+
+# the settling record in the 25 MHz range: every frequency a quarter, every interval 8 periods
+record model_25mhz.txt [lmap frequency $frequencies { expr {$frequency / 4} }] $vctrls [flags 120 45] 0 8
 
 # LOCK falls three times after it first rises in interval 20, the last in the final interval; the climb
 # ends below the band (98 MHz), so the frequency settles in interval 20
