@@ -196,3 +196,64 @@ compare period, which also made the record of a first compare redundant, and the
 kept one-hot so that DEC selects whether a decision alternates without an exclusive-or. Slow-corner
 slack became +0.264 ns, and a Yosys proof with no cycle bound shows the outputs equal to the old RTL's.
 
+
+## Pump slices' gates slow to follow PBIAS at ss
+
+The gated copy of PBIAS for the pump's up and replica slices 2 to 4 first passed a transmission gate
+with a standard-threshold nfet. At ss the gated line was still 18 mV above PBIAS 1 us after RANGE fell,
+because both devices of the gate sat in weak inversion with body effect. The nfet became
+nfet_01v8_lvt, which brings the line within 0.01 mV in 200 ns.
+
+## Pump slices on a bin edge and off the grid
+
+Slices of W=1.00 sat on a model bin edge, where the two bins differ by 1% at ss, so the slices became
+W=1.05. A length of 7.875 um put the drain columns half a grid step off: one via snapped, Magic wrote
+no cut for it, and the replica's second slice had an open drain in LVS. The length became 7.88 um. The
+first slice row, drawn at a pitch of 9.31 um, broke the contact spacing on the top ring, and the pitch
+became 9.43 um.
+
+## Pump steps read before the sink settled
+
+The pump's step runs started their pulses 3 us after enable, where the sink's gate at ss was still 7.6%
+low with the sliced up source and replica, which give about 7% less current there. The pulses now start
+at 5 us, and in the 25 MHz range RANGE rises at 3 us from a settled gate and the pulses start at 10 us.
+
+## Logic too slow at ss with the range restart
+
+The first logic with the 25 MHz range counted up and restarted every register on a change of RANGE, and
+missed the 2.9 ns clock at ss by 0.43 ns inside and 1.18 ns at UP and DN, whose half pulse comes from
+the falling edge. The counter now counts down the periods left, one period ahead of the phase outputs,
+so only the reload depends on RANGE, and the lock detector is cleared from a registered reload flag.
+UP and DN are timed over one period from the edge that launches them.
+
+## A pump pulse left over after a restart
+
+The first self-checking bench missed a pump pulse from an old decision after a restart, because DEC's
+level at those restarts was random in the model. The bench now restarts at the pump edge with DEC at
+both levels.
+
+## Two d_cosim models in one run
+
+A sequencer for the benches, compiled on its own beside the logic's d_cosim model, made ngspice crash
+with a segmentation fault at the first step of every run, whether it ran in Verilator or in Icarus;
+each ran alone. The sequencer is now compiled into one d_cosim model with the logic, for the sequenced
+runs only.
+
+## Loop runs that never stopped
+
+The first sequenced loop runs ran to their bound: ngspice's stop condition reads only saved vectors,
+and the deck's save list left out the sequencer's done. Once saved, done stopped the run a few tens of
+picoseconds before RSTB's edge that closes the last interval crossed 0.9 V, so the run had 15 whole
+intervals in lock for 16. Done now rises over 1 ns.
+
+## Two threads a run
+
+ngspice runs two threads by default, and the decks written by the command benches and the plain decks
+did not set one, so each run took two cores. Every deck now sets one thread.
+
+## Ringing counted as clock edges
+
+The production trim procedure counted every rising crossing of 0.9 V as an edge, so a 100 MHz record
+with ringing of ±0.5 V about 0.9 V after each falling edge read as a far faster clock and chose code 0
+with exit status 0. An edge now counts only after the clock has swung from below a tenth of its swing
+to above nine tenths, and a record whose periods depart from their median by more than 5% is refused.
