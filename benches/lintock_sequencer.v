@@ -5,7 +5,7 @@ module lintock_sequencer (
 
   // one vector each way, because vlnggen reorders scalar ports: [rstb lock plan1 plan0] and [range done]
   //   plan 0  stay in the 100 MHz range, done after 16 whole intervals in lock
-  //   plan 1  8 intervals in lock, then 25 MHz to lock and 16 intervals, then 100 MHz to lock again
+  //   plan 1  4 intervals in lock, then 25 MHz to lock and 16 intervals, then 100 MHz to lock again
   //   plan 2  16 intervals in lock, then 25 MHz to lock and 16 intervals
   //   plan 3  the 25 MHz range from the start, done after 16 whole intervals in lock
   // An interval counts in lock when it starts with LOCK high; the run ends at the start that closes
@@ -25,7 +25,7 @@ module lintock_sequencer (
 
   function automatic logic [4:0] needed(input logic [1:0] which, input logic [2:0] at);
     case (which)
-      2'd1: return at == 3'd0 ? 5'd9 : at == 3'd1 ? 5'd17 : 5'd2;
+      2'd1: return at == 3'd0 ? 5'd5 : at == 3'd1 ? 5'd17 : 5'd2;
       2'd2: return 5'd17;
       default: return 5'd17;
     endcase

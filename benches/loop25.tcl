@@ -10,8 +10,10 @@ set ohms [loop::resistance $passives $code]
 set farads [dict get $passives capacitance]
 puts [format "kit R %.3f kOhm at code %d, C %.4f pF" [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}]]
 
-# the bound counts intervals of the 100 MHz range; the sequencer ends the run well before it
-set table [loop::whole_at range $code 110 -settled 1 -plan 1]
+# the bound counts intervals of the 100 MHz range and allows 30 of them to LOCK, 40 to LOCK again in
+# each range and 16 in lock at 25 MHz, whose intervals last 1.6 times as long; the sequencer ends the
+# run well before it
+set table [loop::whole_at range $code 170 -settled 1 -plan 1]
 set changes [loop::changes $table]
 if {[llength $changes] != 2} {
   error "RANGE changed [llength $changes] times in the run, not twice: LOCK did not come in the 100 MHz range or after the change"

@@ -29,6 +29,13 @@ proc blocks {code interval {curve {}}} {
     $label [expr {$interval * 1e9}] [expr {[lindex $curve 1] / 1e6}] $vctrl]
   puts [format "%s: pump steps up %.4f mV, down %.4f mV over one period" \
     $label [expr {[dict get $pump up_step] * 1e3}] [expr {[dict get $pump down_step] * 1e3}]]
+
+  # the half-period steps of LOCK, from the rates and edge charges of the same pulses
+  set half [expr {$interval / [loop::ramp_periods] / 2}]
+  set up [expr {[dict get $pump up_rate] * $half + [dict get $pump up_offset]}]
+  set down [expr {[dict get $pump down_rate] * $half + [dict get $pump down_offset]}]
+  puts [format "%s: half steps in lock up %.4f mV, down %.4f mV, %.2f%% apart" $label [expr {$up * 1e3}] \
+    [expr {$down * 1e3}] [expr {abs($down / $up - 1) * 100}]]
   return [dict create range $range interval $interval curve $curve {*}[dict filter $pump key *_rate *_offset sink_gate]]
 }
 

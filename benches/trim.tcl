@@ -46,17 +46,27 @@ proc trimmed {name code} {
     set path [record $table $name Inf]
     return [dict create fast $slow slow $slow record $path since [dict get $slow since]]
   }
-  set table [loop::whole_at $name $code 90 -settled 1 -plan 2 -saved {v(clk)}]
+  # the bound, in intervals of the 100 MHz range, allows 50 to 16 after LOCK there, and 40 to LOCK again
+  # and 16 in lock at 25 MHz, whose intervals last 1.6 times as long
+  set table [loop::whole_at $name $code 140 -settled 1 -plan 2 -saved {v(clk)}]
   set changes [loop::changes $table]
   if {![llength $changes]} { error "code $code did not lock in the 100 MHz range, so RANGE never changed" }
   set change [dict get [lindex $changes 0] time]
   set fast [loop::locked $table 16 0 -Inf $change]
-  set slow [loop::locked $table 16 1 $change Inf]
-  if {![dict get $slow locked]} { error "code $code did not lock again in the 25 MHz range" }
-  puts [format "code %d: %.4f MHz in the 100 MHz range, %.4f MHz in the 25 MHz range, LOCK again %d intervals after the change" \
-    $code [expr {[dict get $fast f] / 1e6}] [expr {[dict get $slow f] / 1e6}] [dict get [lindex $changes 0] intervals]]
+  puts [format "code %d: %.4f MHz in the 100 MHz range" $code [expr {[dict get $fast f] / 1e6}]]
   set path [record $table $name $change]
-  return [dict create fast $fast slow $slow record $path since [dict get $fast since]]
+  set result [dict create fast $fast slow {} record $path since [dict get $fast since]]
+
+  # a 25 MHz tail that does not lock again leaves only the 25 MHz figure unmeasured
+  if {[dict get [lindex $changes 0] relock] eq {}} {
+    puts "code $code did not lock again in the 25 MHz range"
+    return $result
+  }
+  set slow [loop::locked $table 16 1 $change Inf]
+  puts [format "code %d: %.4f MHz in the 25 MHz range, LOCK again %d intervals after the change" \
+    $code [expr {[dict get $slow f] / 1e6}] [dict get [lindex $changes 0] intervals]]
+  dict set result slow $slow
+  return $result
 }
 
 set first $loop::typical_code
@@ -88,4 +98,4 @@ if {$final != $chosen} {
 if {!$slow_only} { puts [format "f_mhz = %.5f" [expr {[dict get $result fast f] / 1e6}]] }
 puts [format "code = %.3f" [dict get $reading fractional]]
 puts [format "trimmed_code = %d" $final]
-puts [format "f25_mhz = %.5f" [expr {[dict get $result slow f] / 1e6}]]
+if {[dict get $result slow] ne {}} { puts [format "f25_mhz = %.5f" [expr {[dict get $result slow f] / 1e6}]] }

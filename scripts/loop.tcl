@@ -647,17 +647,15 @@ proc loop::comparator_noise {vref} {
 
 # the decision noise as rms ramp interval, an estimate, because ngspice has no periodic noise analysis:
 # from .noise, the ramp current's noise integrated over the ramp and the noise on VREF that the sample
-# holds; by hand, the kT/C of the reset and the sample, the trim array's thermal noise current over the
-# ramp (the kit's res_high_po is silent in ngspice), and the comparator's own noise (above); all over
-# the ramp's slope at the end. The band starts at the rate of a record of 2,000 intervals; the slower
+# holds, both with the trim array's thermal noise (the kit's res_high_po makes it in these models); by
+# hand, the kT/C of the reset and the sample and the comparator's own noise (above); all over the
+# ramp's slope at the end. The band starts at the rate of a record of 2,000 intervals; the slower
 # part of it, which the loop follows as a wander of the locked frequency, is counted as decision noise
 # too. The correlation of the ramp current and VREF is left out.
 proc loop::decision_noise {code interval} {
   set boltzmann 1.380649e-23
   set lowest [expr {[ramp_periods] / $interval / [periods] / 2000}]
-  set passives [passives]
-  set capacitance [dict get $passives capacitance]
-  set ohms [resistance $passives $code]
+  set capacitance [dict get [passives] capacitance]
   set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
   set lines [list [preamble "decision noise"] [trim_pins $code] \
     "ven en 0 {vdd}" \
@@ -680,12 +678,11 @@ proc loop::decision_noise {code interval} {
   set reference [value $output vref_rms]
   set ramp [expr {$current / $capacitance}]
   set switches [expr {sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
-  set resistor [expr {sqrt(2 * $boltzmann * $kelvin * $interval / $ohms) / $capacitance}]
   set comparator [comparator_noise [value $output reference]]
-  set total [expr {sqrt($ramp ** 2 + $reference ** 2 + $switches ** 2 + $resistor ** 2 + $comparator ** 2)}]
+  set total [expr {sqrt($ramp ** 2 + $reference ** 2 + $switches ** 2 + $comparator ** 2)}]
   set slope [expr {abs([value $output ramp_current]) / $capacitance}]
-  puts [format "decision noise: ramp current %.1f uV, VREF %.1f uV, reset and sample kT/C %.1f uV, trim array %.1f uV, comparator %.1f uV, %.1f uV in all over %.3f mV/ns" \
-    [expr {$ramp * 1e6}] [expr {$reference * 1e6}] [expr {$switches * 1e6}] [expr {$resistor * 1e6}] \
+  puts [format "decision noise: ramp current %.1f uV, VREF %.1f uV, reset and sample kT/C %.1f uV, comparator %.1f uV, %.1f uV in all over %.3f mV/ns" \
+    [expr {$ramp * 1e6}] [expr {$reference * 1e6}] [expr {$switches * 1e6}] \
     [expr {$comparator * 1e6}] [expr {$total * 1e6}] [expr {$slope * 1e-6}]]
   return [expr {$total / $slope}]
 }
