@@ -8,14 +8,16 @@ vddvco vddvco 0 {vdd}
 xtrim vdd vref vdd vss vss vdd vss vss lintock_trim
 xref vref vdd nbias pbias en vdd vss lintock_ref
 
-* enable
+* enable, then the 25 MHz range once the floor is measured
 ven enin 0 pwl 0 0 5n 0 5.2n {vdd}
 xenbuf enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+vrange rangein 0 pwl 0 0 670n 0 670.2n {vdd}
+xrangebuf rangein vss vss vdd vdd range sky130_fd_sc_hd__buf_2
 
 * pump capacitor clamped to ground
 rvctrl vctrl vss 1k
 
-xvco vctrl pbias en clk vddvco vss lintock_vco
+xvco vctrl pbias en range clk vddvco vss lintock_vco
 
 * clock pins of the logic
 xload1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
@@ -41,7 +43,7 @@ xload20 clk vss vdd vss vss vdd vdd q20 sky130_fd_sc_hd__dfrtp_1
 cpin clk vss 50f
 
 .save v(clk) i(vddvco)
-.tran 100p 800n
+.tran 100p 1u
 
 * the reference filter settles in about 300 ns, so ten periods are taken after 400 ns
 .meas tran tstart when v(clk)='vdd/2' rise=1 td=400n
@@ -49,7 +51,14 @@ cpin clk vss 50f
 .meas tran tfall when v(clk)='vdd/2' fall=1 td=400n
 .meas tran floor_mhz param='10/(tstop-tstart)/1e6'
 .meas tran duty_pct param='100*((tfall-tstart)*floor_mhz*1e6 - floor((tfall-tstart)*floor_mhz*1e6))'
-.meas tran ivco avg i(vddvco) from=400n to=800n
+.meas tran ivco avg i(vddvco) from=400n to=660n
 .meas tran vco_supply_ua param='-ivco*1e6'
+
+* 25 MHz range
+.meas tran tstart25 when v(clk)='vdd/2' rise=1 td=700n
+.meas tran tstop25 when v(clk)='vdd/2' rise=3 td=700n
+.meas tran floor25_mhz param='2/(tstop25-tstart25)/1e6'
+.meas tran ivco25 avg i(vddvco) from=700n to=1000n
+.meas tran vco25_supply_ua param='-ivco25*1e6'
 
 .end
