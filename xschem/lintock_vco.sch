@@ -29,8 +29,8 @@ T {minimum-length stage inverters, pfet twice
 the nfet, since the starving devices set the delay} -880 460 0 0 0.25 0.25 {}
 T {Menable is twice Mn1 wide, so gating
 stage 1 with EN adds little delay} -880 530 0 0 0.25 0.25 {}
-T {cw_n1 to cw_n5, cw_nb and cw_pb
-are estimated wire loads} 0 460 0 0 0.25 0.25 {}
+T {cw_n1 to cw_n5, cw_nb, cw_pb, cw_c2
+and cw_c3 are estimated wire loads} 0 460 0 0 0.25 0.25 {}
 T {minimum-size stop devices park n1 to n5 alternately
 high and low while EN is low, so CLK ends low} -440 -500 0 0 0.25 0.25 {}
 T {buffer tapers by about three per stage
@@ -272,6 +272,9 @@ N -100 780 10 780 {}
 N 420 780 520 780 {}
 N 600 800 710 800 {}
 N 890 780 1000 780 {}
+N 1690 -60 1690 0 {}
+N 1690 60 1690 420 {}
+N 1440 800 1500 800 {}
 C {iopin.sym} -2300 -420 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -2300 420 0 1 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2120 -250 0 0 {name=Mfollowbias L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -434,3 +437,6 @@ C {lab_pin.sym} 1360 780 0 0 {name=l94 lab=c2}
 C {lab_pin.sym} 1360 820 0 0 {name=l95 lab=q2}
 C {lab_pin.sym} 1360 860 0 0 {name=l96 lab=sel}
 C {lab_pin.sym} 1440 800 0 1 {name=l97 lab=c3}
+C {capa.sym} 1690 30 0 0 {name=cw_c2 m=1 value=5f}
+C {capa.sym} 1500 830 0 0 {name=cw_c3 m=1 value=2f}
+C {lab_pin.sym} 1500 860 0 1 {name=l98 lab=VSS}
