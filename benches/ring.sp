@@ -78,4 +78,8 @@ cpin25 clk25 vss 50f
 .meas tran error_070 param='abs(4*f25_070_mhz/f100_070_mhz-1)*100'
 .meas tran curve_error_pct param='max(max(max(error_015,error_030),max(error_045,error_060)),error_070)'
 
+* one thread a run, where ngspice's own default is two
+.control
+set num_threads=1
+.endc
 .end

@@ -29,15 +29,15 @@ xdut en range trim4 trim3 trim2 trim1 trim0 clk dec rstb hold cmp up dn vdd vss 
 
 * every capacitor starts discharged
 .save v(up) v(lock) v(en)
+.tran 50p 2.2u 0 200p uic
 
+.meas tran up_first when v(up)=0.9 fall=1 from=100n
+.meas tran up_again when v(up)=0.9 fall=1 from=1.2u
+.meas tran lock_during_off max v(lock) from=1.11u to=1.2u
+.meas tran first_up_us param='max(up_first - t_on, up_again - t_again) * 1e6'
+
+* one thread a run, where ngspice's own default is two
 .control
 set num_threads=1
-tran 50p 2.2u 0 200p uic
-meas tran up_first when v(up)=0.9 fall=1 from=100n
-meas tran up_again when v(up)=0.9 fall=1 from=1.2u
-meas tran lock_during_off max v(lock) from=1.11u to=1.2u
-* the enable times of t_on and t_again, which the control language cannot read from .param
-let first_up_us = max(up_first - 50e-9, up_again - 1.2e-6) * 1e6
-echo first_up_us = $&first_up_us
 .endc
 .end

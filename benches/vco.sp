@@ -61,4 +61,8 @@ cpin clk vss 50f
 .meas tran ivco25 avg i(vddvco) from=700n to=1000n
 .meas tran vco25_supply_ua param='-ivco25*1e6'
 
+* one thread a run, where ngspice's own default is two
+.control
+set num_threads=1
+.endc
 .end
