@@ -40,6 +40,15 @@ xload17 clk vss vdd vss vss vdd vdd q17 sky130_fd_sc_hd__dfrtp_1
 xload18 clk vss vdd vss vss vdd vdd q18 sky130_fd_sc_hd__dfrtp_1
 xload19 clk vss vdd vss vss vdd vdd q19 sky130_fd_sc_hd__dfrtp_1
 xload20 clk vss vdd vss vss vdd vdd q20 sky130_fd_sc_hd__dfrtp_1
+xload21 clk vss vdd vss vss vdd vdd q21 sky130_fd_sc_hd__dfrtp_1
+xload22 clk vss vdd vss vss vdd vdd q22 sky130_fd_sc_hd__dfrtp_1
+xload23 clk vss vdd vss vss vdd vdd q23 sky130_fd_sc_hd__dfrtp_1
+xload24 clk vss vdd vss vss vdd vdd q24 sky130_fd_sc_hd__dfrtp_1
+xload25 clk vss vdd vss vss vdd vdd q25 sky130_fd_sc_hd__dfrtp_1
+xload26 clk vss vdd vss vss vdd vdd q26 sky130_fd_sc_hd__dfrtp_1
+xload27 clk vss vdd vss vss vdd vdd q27 sky130_fd_sc_hd__dfstp_1
+xload28 clk vss vdd vss vss vdd vdd q28 sky130_fd_sc_hd__dfstp_1
+xload29 clk vss vdd vss vss vdd vdd q29 sky130_fd_sc_hd__dfrtn_1
 cpin clk vss 50f
 
 .save v(clk) i(vddvco)
