@@ -7,10 +7,10 @@ source [file join [file dirname [info script]] .. scripts model.tcl]
 source [file join [file dirname [info script]] .. scripts trim_code.tcl]
 
 # with no argument the bench gives its figures; outside CI, "records" runs long records in lock with
-# decision noise, and "trim long" or "trim short" runs the trim search with the ramp interval put 5%
-# long or short
+# decision noise and the ring's own frequency noise, "ring" gives only the ring's noise near lock, and
+# "trim long" or "trim short" runs the trim search with the ramp interval put 5% long or short
 set mode [lindex $argv 0]
-if {$mode ni {"" records trim}} { error "no mode '$mode': use records or trim long|short" }
+if {$mode ni {"" records trim ring}} { error "no mode '$mode': use records, ring or trim long|short" }
 set folder [loop::need SIGNOFF_DIR]
 set vdd [loop::need SIGNOFF_VDD]
 set levels {0 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0}
@@ -103,6 +103,34 @@ set farads [dict get $passives capacitance]
 set estimate [loop::balance_interval $code]
 set ranges {0 1}
 if {$mode eq "trim"} { set ranges 0 }
+
+# the ring's own frequency noise near lock at the code, as model terms for each range's interval; the
+# ring runs at the same frequency in both ranges, and the 25 MHz range divides its clock
+proc ring_terms {code curve interval} {
+  set vctrl [loop::vctrl_for $curve [expr {16.0 / $interval}]]
+  set pairs [loop::ring_noise $code $vctrl [expr {16.0 / $interval / 20 / 2000 / 10}] $curve]
+  set terms {}
+  foreach range {0 1} {
+    set length [expr {$interval / 16.0 * ($range ? 32 : 20)}]
+    dict set terms $range [loop::ring_terms $pairs $length]
+    set total 0.0
+    foreach {time rms} [dict get $terms $range] { set total [expr {$total + $rms ** 2}] }
+    puts [format "ring noise, %s MHz range: %s; %.4f%% rms over an interval in all" [dict get $::names $range] \
+      [join [lmap {time rms} [dict get $terms $range] { format "%.3g s %.4f%%" $time [expr {$rms * 100}] }] ", "] \
+      [expr {sqrt($total) * 100}]]
+    dict set totals $range [expr {sqrt($total) * 100}]
+  }
+  return [dict merge $terms [dict create total_0 [dict get $totals 0] total_1 [dict get $totals 1]]]
+}
+
+if {$mode eq "ring"} {
+  set loop::range 0
+  set curve [loop::vco_staircase $code $levels]
+  set terms [ring_terms $code $curve $estimate]
+  puts [format "ring_noise_pct = %.5f" [dict get $terms total_0]]
+  exit
+}
+
 foreach range $ranges {
   set loop::range $range
   set curve [loop::vco_staircase $code $levels]
@@ -120,12 +148,14 @@ set loop::range 0
 if {$mode eq "records"} {
   set noise [loop::decision_noise $code [dict get $intervals 0]]
   puts [format "decision_noise_ns = %.4f" [expr {$noise * 1e9}]]
+  set terms [ring_terms $code [dict get $blocks 0 curve] [dict get $intervals 0]]
+  puts [format "ring_noise_pct = %.5f" [dict get $terms total_0]]
   foreach range $ranges {
     set spreads {}
     set falls 0
     foreach seed {1 2 3 4 5} {
       set parameters [dict merge [dict remove [dict get $blocks $range] sink_gate] [dict create vctrl_max $vdd \
-        noise $noise seed $seed intervals 40000 after_lock 2100 window 2000 enable 100e-9]]
+        noise $noise ring [dict get $terms $range] seed $seed intervals 40000 after_lock 2100 window 2000 enable 100e-9]]
       set result [model::run $parameters [file join $folder records_${range}_$seed]]
       lappend spreads [dict get $result spread_pct]
       incr falls [dict get $result lock_falls]

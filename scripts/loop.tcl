@@ -686,3 +686,142 @@ proc loop::decision_noise {code interval} {
     [expr {$comparator * 1e6}] [expr {$total * 1e6}] [expr {$slope * 1e-6}]]
   return [expr {$total / $slope}]
 }
+
+# the ring's own frequency noise, an estimate from .noise, as the one-sided spectrum of y = df/f. A stage
+# with equal rise and fall has T ~ 1/Ip + 1/In, and the ring follows its starve currents to a power
+# taken from its curve against copies of the first stage's starve devices 50 mV of VCTRL either side.
+# Two parts: the noise of the bias lines nb and pb (their mirrors, the floor source, the transconductor
+# and the reference behind them) at VCTRL held, weighted by gm/Id of the copies, and the starve devices'
+# own noise, from lone copies biased at nb and pb, ten of them independent in five stages, so
+# y = power * sum(dIn/In + dIp/Ip) / 10 over the stages. Returns pairs of frequency and density.
+proc loop::ring_noise {code vctrl lowest curve} {
+  set handle [open [need SIGNOFF_NETLIST] r]
+  set text [string map [list "\n+" " "] [read $handle]]
+  close $handle
+  set cell {}
+  set devices {}
+  foreach line [split $text "\n"] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set cell [string tolower $name] }
+    if {$cell eq "lintock_vco" && [regexp -nocase {^\s*xmstarve([np])1\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130\S+)\s+(.*)$} $line -> side model values]} {
+      dict set devices [string tolower $side] [list $model $values]
+    }
+  }
+  if {[dict size $devices] != 2} { error "the ring has no starve devices named Mstarven1 and Mstarvep1" }
+  lassign [dict get $devices n] model_n values_n
+  lassign [dict get $devices p] model_p values_p
+  set circuit [list [kit_cells] [trim_pins $code] [range_pin] \
+    "ven en 0 {vdd}" \
+    "xtrim vdd vref trim4 trim3 trim2 trim1 trim0 vss lintock_trim" \
+    "xref vref iramp nbias pbias en vdd vss lintock_ref" \
+    "xramp_load vdd iramp vss sky130_fd_pr__res_high_po w=0.69 l=20" \
+    "xvco vctrl pbias en range clk vdd vss lintock_vco" \
+    "vctrl vctrl 0 $vctrl" "vmid mid 0 {0.5 * vdd}" \
+    "vsensen mid drainn 0" "xcopyn drainn xvco.nb vss vss $model_n $values_n" \
+    "vsensep drainp mid 0" "xcopyp drainp xvco.pb vdd vdd $model_p $values_p"]
+  set id_n "@m.xcopyn.m$model_n\[id\]"
+  set id_p "@m.xcopyp.m$model_p\[id\]"
+
+  # the copies' currents 50 mV either side and at VCTRL, with gm/Id and the bias lines there
+  set lines [list [preamble "ring bias"] {*}$circuit ".control"]
+  foreach step {-1 1 0} name {below above at} {
+    lappend lines "alter vctrl dc = [expr {$vctrl + 0.05 * $step}]" "op" \
+      "let current_n_$name = $id_n" "let current_p_$name = abs($id_p)" "print current_n_$name current_p_$name"
+  }
+  lappend lines "let weight_n = @m.xcopyn.m$model_n\[gm\] / $id_n" "let weight_p = @m.xcopyp.m$model_p\[gm\] / abs($id_p)" \
+    "let line_n = v(xvco.nb)" "let line_p = v(xvco.pb)" "print weight_n weight_p line_n line_p" ".endc"
+  set output [run ring_bias [join $lines "\n"]]
+  set stage {}
+  foreach name {below above} step {-1 1} {
+    set current_n [value $output current_n_$name]
+    set current_p [value $output current_p_$name]
+    dict set stage $name [expr {2.0 / (1.0 / $current_n + 1.0 / $current_p)}]
+    dict set ring $name [interpolate $curve [expr {$vctrl + 0.05 * $step}]]
+  }
+  set power [expr {log([dict get $ring above] / [dict get $ring below]) / log([dict get $stage above] / [dict get $stage below])}]
+  set weight_n [expr {0.5 * $power * [value $output weight_n]}]
+  set weight_p [expr {0.5 * $power * [value $output weight_p]}]
+  set current_n [value $output current_n_at]
+  set current_p [value $output current_p_at]
+  puts [format "ring noise: frequency as the starve current to the power %.3f, so %.2f per volt on nb and %.2f on pb" \
+    $power $weight_n $weight_p]
+
+  # the bias lines' part, then the lone starve devices' own current noise
+  set folder [need SIGNOFF_DIR]
+  set lines [list [preamble "ring noise"] {*}$circuit \
+    "bfrequency y 0 v = $weight_n * v(xvco.nb) - $weight_p * v(xvco.pb)" \
+    "vlinen linen 0 [value $output line_n]" "vlinep linep 0 [value $output line_p]" \
+    "vlonen mid lonen 0" "xlonen lonen linen vss vss $model_n $values_n" \
+    "vlonep lonep mid 0" "xlonep lonep linep vdd vdd $model_p $values_p" \
+    "hlonen currentn 0 vlonen 1" "hlonep currentp 0 vlonep 1" \
+    "vinput input 0 dc 0 ac 1" "rinput input 0 1k" \
+    ".control" "op" "set wr_singlescale" "set wr_vecnames"]
+  set plot 1
+  foreach name {y currentn currentp} {
+    lappend lines "noise v($name) vinput dec 10 $lowest 10g" "setplot noise$plot" "let spectrum_$name = onoise_spectrum^2" \
+      "wrdata [file join $folder ring_noise_$name.txt] spectrum_$name" "setplot const"
+    incr plot 2
+  }
+  lappend lines ".endc"
+  run ring_noise [join $lines "\n"]
+  foreach name {y currentn currentp} {
+    set table [wave::read_table [file join $folder ring_noise_$name.txt]]
+    dict set spectra $name [dict get $table spectrum_$name]
+    set frequencies [dict get $table frequency]
+  }
+  set stage_scale [expr {$power ** 2 / 20.0}]
+  set pairs {}
+  foreach frequency $frequencies lines_part [dict get $spectra y] n [dict get $spectra currentn] p [dict get $spectra currentp] {
+    lappend pairs $frequency [expr {$lines_part + $stage_scale * ($n / $current_n ** 2 + $p / $current_p ** 2)}]
+  }
+  if {[llength $pairs] < 20} { error "the ring's noise spectrum has [expr {[llength $pairs] / 2}] points" }
+  return $pairs
+}
+
+# a curve's frequency at a VCTRL, by linear interpolation between its points
+proc loop::interpolate {curve level} {
+  set points [llength $curve]
+  for {set index 0} {$index + 3 < $points} {incr index 2} {
+    lassign [lrange $curve $index [expr {$index + 3}]] low f_low high f_high
+    if {$level >= $low && $level <= $high} {
+      return [expr {$f_low + ($level - $low) * ($f_high - $f_low) / ($high - $low)}]
+    }
+  }
+  error "VCTRL $level lies outside the curve $curve"
+}
+
+# the ring's frequency noise for the model, from its spectrum: one first-order term a decade from the
+# rate of a record of 2,000 intervals up to half the interval rate, each with the variance of its decade
+# and its corner at the decade's middle, and one term far faster than an interval for the rest, each
+# variance weighted by the average over one interval. Returns pairs of a time constant and an rms.
+proc loop::ring_terms {pairs interval} {
+  set pi 3.141592653589793
+  set top [expr {0.5 / $interval}]
+  set bands {}
+  for {set low [expr {1.0 / (2000 * $interval)}]} {$low < 0.999 * $top} {set low [expr {$low * 10}]} {
+    lappend bands $low [expr {min($low * 10, $top)}]
+  }
+  lappend bands $top Inf
+
+  set terms {}
+  foreach {low high} $bands {
+    set variance 0.0
+    set previous {}
+    foreach {frequency density} $pairs {
+      set weight [expr {(sin($pi * $frequency * $interval) / ($pi * $frequency * $interval)) ** 2}]
+      set value [expr {$density * $weight}]
+      if {$previous ne {} && $frequency > $low && [lindex $previous 0] < $high} {
+        lassign $previous from from_value
+        set start [expr {max($from, $low)}]
+        set stop [expr {$high eq "Inf" ? $frequency : min($frequency, $high)}]
+        set slope [expr {($value - $from_value) / ($frequency - $from)}]
+        set left [expr {$from_value + $slope * ($start - $from)}]
+        set right [expr {$from_value + $slope * ($stop - $from)}]
+        set variance [expr {$variance + 0.5 * ($left + $right) * ($stop - $start)}]
+      }
+      set previous [list $frequency $value]
+    }
+    set time [expr {$high eq "Inf" ? $interval / 100.0 : 1.0 / (2 * $pi * sqrt($low * $high))}]
+    lappend terms $time [expr {sqrt($variance)}]
+  }
+  return $terms
+}

@@ -6,7 +6,7 @@ namespace eval model {
   variable root [file normalize [file join [file dirname [info script]] ..]]
   variable sources {rtl/lintock_ctrl.sv rtl/model/lintock_analog.sv rtl/model/lintock_model.sv}
   variable required {range interval curve up_rate up_offset down_rate down_offset vctrl_max noise seed intervals enable}
-  variable optional {after_lock window wave}
+  variable optional {after_lock window wave ring}
   # intervals in the final frequency, and the band that counts as settled
   variable final 64
   variable band 0.01
@@ -71,6 +71,18 @@ proc model::write_parameters {parameters path} {
       error "model parameter wave is '[dict get $parameters wave]', not a first interval and a count"
     }
     lappend lines "wave_first $first" "wave_count $count"
+  }
+
+  # the ring's frequency noise as pairs of a time constant and an rms fraction of the frequency
+  if {[dict exists $parameters ring]} {
+    set terms [dict get $parameters ring]
+    if {[llength $terms] % 2} { error "model parameter ring needs pairs of a time constant and an rms" }
+    foreach {time rms} $terms {
+      if {![string is double -strict $time] || ![string is double -strict $rms] || $time <= 0 || $rms < 0} {
+        error "'$time $rms' is not a positive time constant and an rms not below 0"
+      }
+      lappend lines "ring $time $rms"
+    }
   }
 
   set curve [dict get $parameters curve]

@@ -12,6 +12,7 @@ module lintock_analog (
 );
 
   localparam int MaxPoints = 32;
+  localparam int MaxPoles = 16;
   localparam real Pi = 3.141592653589793;
 
   // block figures in SI units, set by the parent before EN first rises
@@ -26,6 +27,9 @@ module lintock_analog (
   real vctrl_max;
   real noise;
   int  seed;
+  real wander_time[MaxPoles];
+  real wander_sigma[MaxPoles];
+  int  poles = 0;
 
   function automatic real now();
     return $realtime * 1e-9;
@@ -72,10 +76,30 @@ module lintock_analog (
     return curve_frequency[points-1];
   endfunction
 
+  // the ring's own frequency noise, as a sum of first-order processes (time constant, rms) updated at
+  // each interval start; a time constant far below the interval makes white noise of that interval
+  real wander_state[MaxPoles];
+  real wander = 0.0;
+  real wander_last = -1.0;
+
+  always @(posedge rstb) begin
+    real decay;
+    wander = 0.0;
+    for (int index = 0; index < poles; index++) begin
+      if (wander_last < 0.0) wander_state[index] = wander_sigma[index] * gaussian();
+      else begin
+        decay = $exp(-(now() - wander_last) / wander_time[index]);
+        wander_state[index] = decay * wander_state[index] + wander_sigma[index] * $sqrt(1.0 - decay * decay) * gaussian();
+      end
+      wander += wander_state[index];
+    end
+    wander_last = now();
+  end
+
   initial clk = 1'b0;
 
   always @(posedge en) begin : ring
-    forever #(0.5e9 / frequency(vctrl())) clk = !clk;
+    forever #(0.5e9 / (frequency(vctrl()) * (1.0 + wander))) clk = !clk;
   end
 
   // EN low stops the ring with CLK low and discharges Cp

@@ -25,7 +25,8 @@ module lintock_model;
   string wave_path;
 
   // parameter file
-  // one parameter a line as "name value", and one "curve VCTRL F" line for each point of the ring's curve
+  // one parameter a line as "name value", one "curve VCTRL F" line for each point of the ring's curve,
+  // and one "ring TIME RMS" line for each term of the ring's own frequency noise
   string given[$];
   string required[12] = '{"range", "interval", "curve", "up_rate", "up_offset", "down_rate", "down_offset",
                           "vctrl_max", "noise", "seed", "intervals", "enable"};
@@ -52,8 +53,8 @@ module lintock_model;
       line_number++;
       fields = $sscanf(line, "%s %f %f", key, first, second);
       if (fields <= 0) continue;
-      if (fields != (key == "curve" ? 3 : 2)) $fatal(1, "%s line %0d: cannot read '%s'", path, line_number, line);
-      if (key != "curve" && has(key)) $fatal(1, "%s line %0d: %s given twice", path, line_number, key);
+      if (fields != (key == "curve" || key == "ring" ? 3 : 2)) $fatal(1, "%s line %0d: cannot read '%s'", path, line_number, line);
+      if (key != "curve" && key != "ring" && has(key)) $fatal(1, "%s line %0d: %s given twice", path, line_number, key);
       given.push_back(key);
       if (key == "range") begin
         if (first != 0.0 && first != 1.0) $fatal(1, "%s line %0d: range must be 0 or 1", path, line_number);
@@ -76,6 +77,12 @@ module lintock_model;
         analog.curve_vctrl[analog.points] = first;
         analog.curve_frequency[analog.points] = second;
         analog.points++;
+      end else if (key == "ring") begin
+        if (analog.poles == analog.MaxPoles) $fatal(1, "%s: more than %0d ring noise terms", path, analog.MaxPoles);
+        if (first <= 0.0 || second < 0.0) $fatal(1, "%s line %0d: a ring noise term needs a positive time and an rms not below 0", path, line_number);
+        analog.wander_time[analog.poles] = first;
+        analog.wander_sigma[analog.poles] = second;
+        analog.poles++;
       end else $fatal(1, "%s line %0d: unknown parameter %s", path, line_number, key);
     end
     $fclose(handle);
