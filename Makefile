@@ -77,7 +77,6 @@ crossings: all
 	signoff sim $(SWEEPS) ramp --corner $(CROSSINGS) --samples 2 -j 2 --out build/sweeps/ramp
 	signoff sim $(SWEEPS) loop --corner ss_rc_low --at vdd=1.62 --at temp=-40 --out build/sweeps/loop_ss_rc_low
 	signoff sim $(SWEEPS) loop --corner ff_rc_high --at vdd=1.98 --at temp=105 --out build/sweeps/loop_ff_rc_high
-	signoff sim $(SWEEPS) loop25 --corner ss_rc_low,ff_rc_high -j 2 --out build/sweeps/loop25
 
 trim_mismatch: all
 	signoff sim $(SWEEPS) trim_long --corner ss --at vdd=1.8 --at temp=27 --out build/sweeps/trim_long

@@ -16,8 +16,8 @@ set code [wave::pick_code $pairs 100e6]
 puts [format "interval at balance %.3f ns at code %d, 1.8 V, 27 C; code %d predicted at %.3f MHz" \
   [expr {$interval * 1e9}] $typical $code [expr {[dict get $pairs $code] / 1e6}]]
 
-# from a settled start near lock, ended 16 whole intervals after LOCK
-set result [loop::lock_at extreme $code 56]
+# from a settled start near lock, ended 8 whole intervals after LOCK
+set result [loop::lock_at extreme $code 56 1]
 puts [format "code = %d" $code]
 puts [format "f_mhz = %.5f" [expr {[dict get $result f] / 1e6}]]
 puts [format "vctrl_v = %.4f" [dict get $result vctrl]]

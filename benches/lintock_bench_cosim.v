@@ -1,18 +1,18 @@
 module lintock_bench_cosim (
-    input  [4:0] din,
+    input  [5:0] din,
     output [7:0] dout
 );
 
   // the logic with the benches' sequencer on its RANGE input, as one d_cosim model, because ngspice
-  // crashes with two d_cosim instances in one run. The deck reads [clk en dec plan1 plan0] and
+  // crashes with two d_cosim instances in one run. The deck reads [clk en dec plan2 plan1 plan0] and
   // [rstb hold cmp up dn lock range done].
   wire rstb, hold, cmp, up, dn, lock, range, done;
 
   lintock_ctrl ctrl (
-      .clk  (din[4]),
-      .en   (din[3]),
+      .clk  (din[5]),
+      .en   (din[4]),
       .range(range),
-      .dec  (din[2]),
+      .dec  (din[3]),
       .rstb (rstb),
       .hold (hold),
       .cmp  (cmp),
@@ -22,7 +22,7 @@ module lintock_bench_cosim (
   );
 
   lintock_sequencer sequencer (
-      .din ({rstb, lock, din[1:0]}),
+      .din ({rstb, lock, din[2:0]}),
       .dout({range, done})
   );
 

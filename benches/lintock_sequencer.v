@@ -1,18 +1,20 @@
 module lintock_sequencer (
-    input  [3:0] din,
+    input  [4:0] din,
     output [1:0] dout
 );
 
-  // one vector each way, because vlnggen reorders scalar ports: [rstb lock plan1 plan0] and [range done]
+  // one vector each way, because vlnggen reorders scalar ports: [rstb lock plan2 plan1 plan0] and
+  // [range done]
   //   plan 0  stay in the 100 MHz range, done after 16 whole intervals in lock
-  //   plan 1  4 intervals in lock, then 25 MHz to lock and 16 intervals, then 100 MHz to lock again
-  //   plan 2  16 intervals in lock, then 25 MHz to lock and 16 intervals
+  //   plan 1  16 intervals in lock, then 25 MHz to lock and 16 intervals, then 100 MHz to lock again
+  //   plan 2  16 intervals in lock, then 25 MHz to lock and 8 intervals
   //   plan 3  the 25 MHz range from the start, done after 16 whole intervals in lock
+  //   plan 4  stay in the 100 MHz range, done after 8 whole intervals in lock
   // An interval counts in lock when it starts with LOCK high; the run ends at the start that closes
   // the last one, so that every counted interval is whole.
-  wire       rstb = din[3];
-  wire       lock = din[2];
-  wire [1:0] plan = din[1:0];
+  wire       rstb = din[4];
+  wire       lock = din[3];
+  wire [2:0] plan = din[2:0];
 
   logic [2:0] stage = 3'd0;
   logic [4:0] starts = 5'd0;
@@ -23,18 +25,19 @@ module lintock_sequencer (
   logic       changed = 1'b0;
   wire        waiting_fall = changed && falls == falls_at_change;
 
-  function automatic logic [4:0] needed(input logic [1:0] which, input logic [2:0] at);
+  function automatic logic [4:0] needed(input logic [2:0] which, input logic [2:0] at);
     case (which)
-      2'd1: return at == 3'd0 ? 5'd5 : at == 3'd1 ? 5'd17 : 5'd2;
-      2'd2: return 5'd17;
+      3'd1: return at == 3'd2 ? 5'd2 : 5'd17;
+      3'd2: return at == 3'd1 ? 5'd9 : 5'd17;
+      3'd4: return 5'd9;
       default: return 5'd17;
     endcase
   endfunction
 
-  function automatic logic [2:0] last_stage(input logic [1:0] which);
+  function automatic logic [2:0] last_stage(input logic [2:0] which);
     case (which)
-      2'd1: return 3'd2;
-      2'd2: return 3'd1;
+      3'd1: return 3'd2;
+      3'd2: return 3'd1;
       default: return 3'd0;
     endcase
   endfunction
@@ -57,6 +60,6 @@ module lintock_sequencer (
   // after a change of range the logic drops LOCK; only a later rise counts
   always @(negedge lock) falls <= falls + 8'd1;
 
-  assign dout = {(plan == 2'd3) ^ toggled, done};
+  assign dout = {(plan == 3'd3) ^ toggled, done};
 
 endmodule

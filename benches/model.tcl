@@ -56,13 +56,13 @@ proc lock_from_discharge {name parameters} {
 
 # the transistors from the model's VCTRL at lock, every bias line settled. The loop walks one step an
 # interval from wherever it starts, so the 16 whole intervals averaged begin at the first reversal of
-# the pump's direction, where its own limit cycle starts; a start more than 14 steps from it, as from a
+# the pump's direction, where its own limit cycle starts; a start more than 10 steps from it, as from a
 # model whose VCTRL or interval is off, leaves too few intervals and fails the bench.
 proc agreement {name code model blocks} {
   set settled 300e-9
   set periods [loop::periods]
   set expected [dict get $model f]
-  set count [expr {int(ceil($settled * $expected / $periods)) + 32}]
+  set count [expr {int(ceil($settled * $expected / $periods)) + 28}]
   set sink xdut.$loop::sink_gate
   set table [loop::whole $name $code [dict get $model vctrl] $count $expected -saved [list v($sink)] -settled 1]
   set times [dict get $table time]

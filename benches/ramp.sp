@@ -1,7 +1,7 @@
 ramp interval at balance, typical trim code 18
 .param mc_mm_switch=1
 .param tramp=160n
-.param tsettle=500n
+.param tsettle=20n
 .param tstart={tsettle+200n}
 
 vdd vdd 0 {vdd}
@@ -12,8 +12,9 @@ vtrimlow trimlow_in 0 0
 xbuftrimhigh trimhigh_in 0 0 vdd vdd trimhigh sky130_fd_sc_hd__buf_2
 xbuftrimlow trimlow_in 0 0 vdd vdd trimlow sky130_fd_sc_hd__buf_2
 
-* reference start-up, then one interval ahead of the measured ramp so the held nodes start as in lock
-ven en_in 0 pwl(0 0 10n 0 10.1n {vdd})
+* enabled from an operating point, so every bias line starts settled, then one interval ahead of the
+* measured ramp so the held nodes start as in lock
+ven en_in 0 {vdd}
 vrstb rstb_in 0 pwl(0 0 {tsettle} 0 {tsettle+0.1n} {vdd} {tsettle+180n} {vdd} {tsettle+180.1n} 0
 + {tstart} 0 {tstart+0.1n} {vdd})
 vhold hold_in 0 pwl(0 0 {tsettle+160n} 0 {tsettle+160.1n} {vdd} {tstart} {vdd} {tstart+0.1n} 0
@@ -41,11 +42,11 @@ set num_threads=1
 save dec xcore.vramp xcore.vrefs
 
 * first estimate: a 160 ns ramp extended along its slope to the held reference
-tran 0.2n 985n
-meas tran early find v(xcore.vramp) at=740n
-meas tran late find v(xcore.vramp) at=840n
-meas tran held find v(xcore.vramp) at=868n
-meas tran reference find v(xcore.vrefs) at=868n
+tran 0.2n 500n
+meas tran early find v(xcore.vramp) at=260n
+meas tran late find v(xcore.vramp) at=360n
+meas tran held find v(xcore.vramp) at=388n
+meas tran reference find v(xcore.vrefs) at=388n
 let estimate = 160 + (held - reference) / ((early - late) / 100)
 
 * seven halvings of 16 ns about the estimate leave 0.125 ns, a tenth of the spread between samples;
@@ -60,7 +61,7 @@ while step < 7
   reset
 
 * steps of 0.2 ns give the same interval as 0.05 ns, at a quarter of the time
-  tran 0.2n 985n
+  tran 0.2n 500n
 
 * a high decision means the ramp fell below the held reference, so the ramp was too long
   let decision = v(dec)[length(v(dec)) - 1]

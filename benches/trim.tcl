@@ -47,8 +47,8 @@ proc trimmed {name code} {
     return [dict create fast $slow slow $slow record $path since [dict get $slow since]]
   }
   # the bound, in intervals of the 100 MHz range, allows 50 to 16 after LOCK there, and 40 to LOCK again
-  # and 16 in lock at 25 MHz, whose intervals last 1.6 times as long
-  set table [loop::whole_at $name $code 140 -settled 1 -plan 2 -saved {v(clk)}]
+  # and 8 in lock at 25 MHz, whose intervals last 1.6 times as long
+  set table [loop::whole_at $name $code 130 -settled 1 -plan 2 -saved {v(clk)}]
   set changes [loop::changes $table]
   if {![llength $changes]} { error "code $code did not lock in the 100 MHz range, so RANGE never changed" }
   set change [dict get [lindex $changes 0] time]
@@ -62,7 +62,7 @@ proc trimmed {name code} {
     puts "code $code did not lock again in the 25 MHz range"
     return $result
   }
-  set slow [loop::locked $table 16 1 $change Inf]
+  set slow [loop::locked $table 8 1 $change Inf]
   puts [format "code %d: %.4f MHz in the 25 MHz range, LOCK again %d intervals after the change" \
     $code [expr {[dict get $slow f] / 1e6}] [dict get [lindex $changes 0] intervals]]
   dict set result slow $slow

@@ -74,10 +74,12 @@ proc loop::range_pin {{range {}}} {
 proc loop::sequenced {plan} {
   variable sequencer
   if {![file exists $sequencer]} { error "no $sequencer: run make first" }
-  if {$plan ni {0 1 2 3}} { error "no sequencer plan '$plan': use 0 to 3" }
-  set lines [list [library] [bench_library sequenced.spice] \
-    "vplan1 plan1_in 0 [expr {$plan & 2 ? "{vdd}" : 0}]" "vplan0 plan0_in 0 [expr {$plan & 1 ? "{vdd}" : 0}]" \
-    "xlogic clk en dec plan1_in plan0_in rstb hold cmp up dn lock range done vdd vss lintock_sequenced_logic"]
+  if {$plan ni {0 1 2 3 4}} { error "no sequencer plan '$plan': use 0 to 4" }
+  set lines [list [library] [bench_library sequenced.spice]]
+  foreach bit {2 1 0} {
+    lappend lines "vplan$bit plan${bit}_in 0 [expr {($plan >> $bit) & 1 ? "{vdd}" : 0}]"
+  }
+  lappend lines "xlogic clk en dec plan2_in plan1_in plan0_in rstb hold cmp up dn lock range done vdd vss lintock_sequenced_logic"
   return [join $lines "\n"]
 }
 
@@ -449,9 +451,11 @@ proc loop::whole_at {name code intervals args} {
   return [whole $name $code $preset $intervals $expected {*}$args]
 }
 
-# the loop at a code from a settled start near lock, ended 16 whole intervals after LOCK
-proc loop::lock_at {name code intervals} {
-  return [locked [whole_at $name $code $intervals -settled 1 -plan [expr {$loop::range ? 3 : 0}]]]
+# the loop at a code from a settled start near lock, ended 16 whole intervals after LOCK, or 8 with
+# short set
+proc loop::lock_at {name code intervals {short 0}} {
+  set plan [expr {$loop::range ? 3 : ($short ? 4 : 0)}]
+  return [locked [whole_at $name $code $intervals -settled 1 -plan $plan] [expr {$short ? 8 : 16}]]
 }
 
 # the ring's curve in one run: VCTRL climbs a staircase of levels after the bias lines settle, and
