@@ -47,7 +47,11 @@ meas tran early find v(xcore.vramp) at=260n
 meas tran late find v(xcore.vramp) at=360n
 meas tran held find v(xcore.vramp) at=388n
 meas tran reference find v(xcore.vrefs) at=388n
-let estimate = 160 + (held - reference) / ((early - late) / 100)
+let guess = 160 + (held - reference) / ((early - late) / 100)
+
+* the search's values live in the constant plot, which every later run sees
+setplot const
+let estimate = tran1.guess
 
 * seven halvings of 16 ns about the estimate leave 0.125 ns, a tenth of the spread between samples;
 * the estimate lies within 2 ns of the decision at every corner
