@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculation from the PDK's model values and no simulation. A second review later added five cases,
 a review of the layout and model plan four more, and a review of the model, the flow and the changed
-benches six more, worked with runs of the model and of ngspice.
+benches six more, worked with runs of the model and of ngspice. The built design was then reviewed
+with six more cases, the plan for the second range with five, and the changes made to that plan while
+it was built with eight and five more.
 Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it.
-Where that test belongs to a part not built yet, the part is named and stands in signoff/pending.
+Where that test belongs to a part not built yet, the part is named as later work.
 
 First review
 ------------
@@ -221,4 +223,210 @@ Review of the model, the flow and the changed benches
      - A clean-clone run of .ci/run with its CPU time measured before landing; the bench times are in
        the README.
      - .ci/run on a clean clone.
+
+Review of the built design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A 10 mV step on VDD at ss, 1.62 V, -40 C, code 18 moves CLK by +0.89% (17 steps), so LOCK
+       falls and the spread is twice the dither row for about 4 us; the floor current follows
+       (VDD - Vgs)/R.
+     - high
+     - Later work: the ring's currents from a quantity that does not follow VDD, with every slow
+       filter bypassed at enable.
+     - none yet; the failing case stands as later work.
+   * - B2
+     - The decision noise of the model's records left out the comparator, and at 1.4 to 1.5 times the
+       estimate the records reached 0.40% to 0.42% with a fall of LOCK at ss.
+     - medium
+     - The comparator's noise is estimated and added; the step in lock is halved (the pump pulse ends
+       at CLK's falling edge once LOCK is high) and LOCK falls after ten equal decisions.
+     - make model_records, both ranges, five seeds (Real-number model of the loop).
+   * - B3
+     - A slow die 1% long sits 1.3% off at both neighbouring codes near code 31, and the trim
+       prediction runs 0.35% to 0.43% off the loop.
+     - high
+     - The production procedure measures the chosen code and keeps it or its neighbour on the far
+       side of that measurement, whichever it predicts nearer.
+     - tests/trim.test (the confirm cases and a record at a chosen code); trim bench in CI; make
+       trim_die with the ramp interval 1% long at ss and 1% short at ff.
+   * - B4
+     - LOCK can power up high with EN tied high, and two rows of this document called the model
+       unbuilt and the power-on item pending.
+     - low
+     - The rows are corrected. A power-on clear is later work; the datasheet requires EN low until
+       VDD has reached 1.62 V.
+     - read.
+   * - B5
+     - The core bench took C from four 15.6 um MIM units while the drawn ramp has two of 22.14 um.
+     - low
+     - C is taken from two 22.14 um units.
+     - core bench (ramp_balance of signoff/lintock_core.toml).
+   * - B6
+     - The trim procedure counted every crossing of 0.9 V as an edge, so ringing after each falling
+       edge made a 100 MHz record read as code 0, with exit status 0.
+     - medium
+     - An edge counts only after a swing from the lower to the upper tenth of the record's swing, and
+       a record whose periods depart from their median by more than 5% is refused.
+     - tests/trim.test: a 100 MHz record with ringing reads code 18; a record with a glitch is refused.
+
+Review of the plan for the second range
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Quartering the ring's starve current leaves 4·f25 3% to 4% below f100 at ss, so VCTRL at lock
+       moves 23 to 34 mV and a change of RANGE takes 60 to 100 intervals to lock again.
+     - medium
+     - Three of four slices of every stage were planned; the review below (C1) showed that they miss
+       too. The ring now runs alike in both ranges and its clock is divided by four.
+     - ring bench (curve within 1%), vco bench (25 MHz floor), loop bench (VCTRL shift and the relock
+       in both directions).
+   * - P2
+     - An open-loop row on VDD cannot be met by a filter or a follower on the ring's supply.
+     - high
+     - Later work (supply steps).
+     - none yet.
+   * - P3
+     - A slow filter on the ring's bias delays the first up step to about 3.3 us at ss.
+     - high
+     - Later work (supply steps).
+     - none yet.
+   * - P4
+     - No single means reaches 0.3% under decision noise, and half the step alone makes LOCK fall.
+     - high
+     - Half the step once LOCK is high, from a pump pulse that ends at CLK's falling edge, and LOCK
+       falling after ten equal decisions.
+     - make model_records, both ranges, LOCK falls counted.
+   * - P5
+     - CI would pass 180 core-minutes with the 25 MHz runs.
+     - medium
+     - The 25 MHz loop run follows the 100 MHz run's lock by a change of RANGE in the loop bench, the
+       trimmed run ends with 8 intervals at 25 MHz, runs end by count after LOCK, the ramp bench
+       starts from an operating point, and the 25 MHz trim search and supply current are make targets.
+     - the README's table of CPU time from the clean-clone run.
+
+Review of the changes to that plan
+----------------------------------
+
+The first change replaced the two-period pump pulse at half current by a half-period pulse in lock,
+made LOCK fall after ten equal decisions, sent RANGE straight to the ring and the pump, sliced the
+pump's up source and replica, and added the comparator's noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Gated slices of the ring's stages leave 4·f25 off f100 by -2.6% to -3.9% (tt), +0.9% to +3.2%
+       (ss) and -5.2% to -6.0% (ff): the dead slices' inner nodes float on the stage outputs and
+       their lvt starve devices leak at 105 C.
+     - high
+     - The ring's clock is divided by four in the 25 MHz range.
+     - ring bench at tt, ss and ff.
+   * - C2
+     - The bounds of the 25 MHz runs let a relock of about 27 intervals end the run, under the row's
+       40, and a 25 MHz miss in the trim bench would fail the trimmed frequency row too.
+     - high
+     - The bounds allow 40 intervals to lock again in each range; the trim bench prints its 100 MHz
+       figures whatever its 25 MHz tail does.
+     - loop and trim benches.
+   * - C3
+     - The 25 MHz runs cost about three times the plan's estimate, since the time step follows
+       simulated time.
+     - medium
+     - The measures of P5, and a divider of few devices (D1).
+     - the README's table of CPU time.
+   * - C4
+     - The ring's own frequency noise, mostly flicker of its L = 0.5 um bias mirrors, is larger than
+       all the decision noise, and the records with it spread 0.55% to 0.61% at tt with LOCK falls.
+     - high
+     - The ring's noise is estimated from .noise of its bias lines and starve devices and added to the
+       model as noise terms updated each interval; the ring's bias devices are made larger.
+     - make model_records; the ring_noise bench of signoff/sweeps.
+   * - C5
+     - The trim array's thermal noise was added by hand, although the kit's res_high_po makes it in
+       ngspice's .noise with these models (one body gave 4kTR).
+     - low
+     - The hand term is dropped.
+     - decision noise in make model_records.
+   * - C6
+     - Ten equal decisions are 2.0 us only at exactly 100 MHz: 2.5 us at ss and code 18, 3.2 us at 25 MHz.
+     - low
+     - The datasheet states the fall in intervals, with its time in each range.
+     - logic bench (the fall after ten equal decisions).
+   * - C7
+     - The half pulse doubles the share of the switches' edge charge in a step.
+     - low
+     - None needed: the half steps, from the pump's rates and edge charges, are 0.25% apart at 100 MHz
+       and 0.70% at 25 MHz (tt).
+     - model bench output at every corner.
+   * - C8
+     - The sequencer waited 8 intervals in lock where the plan said 4.
+     - low
+     - The loop bench takes 16 intervals in lock at 100 MHz for its own figures, then changes RANGE.
+     - loop bench.
+
+The second change divides the ring's clock by four in place of the sliced stages (C1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The divider's 122 standard-cell transistors make every whole-loop run 1.77 times slower (47.5 s
+       against 26.8 s of CPU for 1.5 us at tt), so CI passes 180 core-minutes.
+     - high
+     - A divider cell of few transistors.
+     - the README's table of CPU time.
+   * - D2
+     - VCTRL's shift between ranges, 0.04 mV, was refused as a figure not in mV.
+     - medium
+     - The loop bench prints it as it is.
+     - range25_vctrl row.
+   * - D3
+     - No bench starts the loop in the 25 MHz range; at ss the first up step ends 1.19 us after
+       enable, inside the 2 us row.
+     - low
+     - None; the start-up row runs in the 100 MHz range.
+     - the review's run at ss.
+   * - D4
+     - At ff, -40 C and code 31 the ring's top is 344.1 MHz (2.906 ns), and its first periods after
+       enable are 2.74 ns, under the logic's 2.9 ns timing clock.
+     - low
+     - None yet: the fast corner's slack of 0.21 ns covers 2.69 ns. Timing the logic at 2.6 ns is later
+       work.
+     - flow bench.
+   * - D5
+     - CI changes RANGE at one point of the clock cycle only.
+     - low
+     - None; the review's 14 changes at tt at varied timing gave no short CLK phase under 4.95 ns.
+     - the review's run at tt.
 

@@ -1,8 +1,8 @@
 # lintock: 100 MHz self-calibrating RC oscillator for SKY130
 
 lintock is a crystal-less clock for the housekeeping and boot logic of an optical-link transceiver. It
-runs from 1.62 V to 1.98 V and from -40 C to 105 C, needs no pins beyond the supply, an enable and five
-static trim bits, and delivers a 100 MHz clock and a lock flag. Its period is calibrated against an
+runs from 1.62 V to 1.98 V and from -40 C to 105 C, needs no pins beyond the supply, an enable, a range
+select and five static trim bits, and delivers a 100 MHz or 25 MHz clock and a lock flag. Its period is calibrated against an
 on-chip resistor and MIM capacitor, so after a one-time trim at test it holds its frequency within the
 accuracy of the R·C product over process, supply and temperature.
 
@@ -16,7 +16,12 @@ checks one against the other. The ramp has fallen by exactly Vr only when
 
 so gate delay, supply and Vgs cancel. Each decision moves the voltage VCTRL on an integrating charge
 pump by one step up or down, and VCTRL steers a current-starved ring with a fixed floor current. In lock
-the loop settles into a limit cycle of one step up and one step down.
+the loop settles into a limit cycle of one step up and one step down, and the step is halved once LOCK
+is high.
+
+In the 25 MHz range the ring runs as in the 100 MHz range and its clock is divided by four, the ramp
+lasts 4 periods of CLK instead of 16, and the pump's currents are divided by four, so the ramp time, the
+trim code and the charge per step are those of the 100 MHz range.
 
 ## Block diagram
 
@@ -43,9 +48,9 @@ the loop settles into a limit cycle of one step up and one step down.
 | lintock_ref | diode-connected nfet_01v8 on VREF, cascoded mirror of ratio 1 with matched enable switches, PBIAS and NBIAS lines filtered by MIM capacitors |
 | lintock_ramp | C and Cref of 2 pF each (two cap_mim_m3_1 units of 22.14 um each, common centroid), PMOS reset switch, hold switch that steers the mirror current to a dummy node |
 | lintock_comp | StrongARM latch with a pfet_01v8_lvt input pair, and an SR latch that holds DEC between compares |
-| lintock_pump | up and down sources steered between the 20 pF pump capacitor and a dump node that a unity-gain buffer holds at VCTRL |
-| lintock_vco | five current-starved stages with a floor current from PBIAS and a level-shifted transconductor on VCTRL, and a buffer to CLK |
-| lintock_ctrl | mod-20 counter, phase decoder and lock detector: 89 sky130_fd_sc_hd cells (957 um² in synthesis), placed and routed by the stock OpenROAD flow for timing only |
+| lintock_pump | up and down sources steered between the 20 pF pump capacitor and a dump node that a unity-gain buffer holds at VCTRL; the up source and its replica are four slices each, three of which RANGE turns off |
+| lintock_vco | five current-starved stages with a floor current from PBIAS and a level-shifted transconductor on VCTRL, a divide-by-four with a clock switch that changes only while both clocks are low, and a buffer to CLK |
+| lintock_ctrl | counter of 20 or 8 periods, phase decoder and lock detector, RANGE taken through two flip-flops: 29 flip-flops of sky130_fd_sc_hd, placed and routed by the stock OpenROAD flow for timing only |
 
 ## Pins
 
@@ -54,9 +59,10 @@ the loop settles into a limit cycle of one step up and one step down.
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | ground | |
 | EN | input | high runs the oscillator; low stops the ring with CLK low, clears the logic and LOCK at once and discharges the pump capacitor |
+| RANGE | input | low selects 100 MHz, high 25 MHz; may change while EN is high, after which LOCK falls and the loop locks again |
 | TRIM[4:0] | input | static trim code; a higher code shortens R and raises the frequency |
-| CLK | output | clock, 100 MHz once trimmed and locked; not to be used before LOCK |
-| LOCK | output | high after eight intervals of alternating decisions, low after six equal decisions |
+| CLK | output | clock, 100 MHz or 25 MHz once trimmed and locked; not to be used before LOCK |
+| LOCK | output | high after eight intervals of alternating decisions, low after ten equal decisions |
 
 ## Operating conditions
 
@@ -66,6 +72,7 @@ the loop settles into a limit cycle of one step up and one step down.
 | Temperature | -40 | 105 | C |
 | Load on CLK | | 50 fF and the logic's clock pins | |
 | TRIM[4:0] | static while EN is high | | |
+| RANGE | static, or changed while EN is high | | |
 
 EN must be held low until VDD has reached 1.62 V. The block has no power-on clear of its own, and its
 logic is cleared only by EN low. Every enable starts from a discharged pump capacitor, at the ring's
@@ -73,20 +80,32 @@ floor frequency.
 
 ## Operation
 
-Each interval lasts 20 periods of CLK, counted from the start of the ramp, and the logic changes its
-outputs on the rising edge of CLK.
+Each interval lasts 20 periods of CLK in the 100 MHz range and 8 in the 25 MHz range, counted from the
+start of the ramp, and the logic changes its outputs on the rising edge of CLK.
 
-| Periods | Phase | What happens |
-|---|---|---|
-| 0 to 15 | ramp | the mirror discharges C; Cref follows VREF |
-| 16 | hold | the mirror current is steered to the dummy node; C and Cref hold |
-| 17 | compare | the comparator decides, and its SR latch keeps DEC |
-| 18 | reset | C is precharged to VDD |
-| 19 | pump | one pump pulse, up when the ramp ended below the held reference (period too long), else down |
+| Periods, 100 MHz | Periods, 25 MHz | Phase | What happens |
+|---|---|---|---|
+| 0 to 15 | 0 to 3 | ramp | the mirror discharges C; Cref follows VREF |
+| 16 | 4 | hold | the mirror current is steered to the dummy node; C and Cref hold |
+| 17 | 5 | compare | the comparator decides, and its SR latch keeps DEC |
+| 18 | 6 | reset | C is precharged to VDD |
+| 19 | 7 | pump | one pump pulse, up when the ramp ended below the held reference (period too long), else down |
+
+While LOCK is low the pump pulse lasts the whole pump period. While LOCK is high it ends at the falling
+edge of CLK in that period, so the step in lock is half the step of acquisition. LOCK rises after eight
+consecutive alternating decisions and falls after ten equal ones, which is 2.0 us at 100 MHz and 3.2 us
+at 25 MHz after a change of the target such as a new trim code.
 
 After EN rises the logic waits two CLK edges, then starts in the reset phase. The first pump pulse
 follows the first compare. From a discharged pump capacitor the loop climbs one up step per interval
 from the ring's floor, so the lock time is set by the pump step and the distance from the floor.
+
+RANGE reaches the logic through two flip-flops on CLK. A change restarts the interval in the reset
+phase, clears LOCK, and drops any decision not yet pumped, so no ramp runs with a mix of the two
+lengths. The ring's clock switch takes RANGE on a falling edge of the ring's clock while the divided
+clock is low, so CLK has no short pulse at the change. VCTRL needs no new level, since the ring and the
+ramp time are the same in both ranges, and the loop locks again within the intervals given under
+Electrical characteristics.
 
 CLK runs during acquisition. A change of TRIM while running moves the target, and the loop follows at
 one step per interval, dropping LOCK on the way. A supply step moves the ring until the loop has stepped
