@@ -1,8 +1,9 @@
 # lintock
 
 lintock is a 100 MHz RC oscillator for SKY130 that calibrates its own period against an on-chip
-R·C product. It is the crystal-less boot and housekeeping clock of an optical-link transceiver, and
-needs no pins beyond the supply, enable, five static trim bits, the clock and a lock flag.
+R·C product, with a second, 25 MHz range. It is the crystal-less boot and housekeeping clock of an
+optical-link transceiver, and needs no pins beyond the supply, enable, a range select, five static trim
+bits, the clock and a lock flag.
 
 A trim array R from VDD feeds a diode-connected nfet_01v8, so the voltage across R is
 Vr = VDD − Vgs. A cascoded mirror of ratio m = 1 discharges a 2 pF MIM capacitor, precharged to VDD,
@@ -10,7 +11,10 @@ for 16 VCO periods and then holds it, together with a sample of the diode's gate
 A clocked comparator checks one against the other. The ramp has fallen by exactly Vr only when
 f = 16·m/(R·C), so gate delay, supply and Vgs cancel. Each decision steps an integrating charge pump
 up or down, and the pump capacitor voltage VCTRL steers a current-starved ring. Each interval lasts
-20 VCO periods: 16 of ramp, then hold, compare, reset and pump. The loop follows O'Shaughnessy,
+20 VCO periods: 16 of ramp, then hold, compare, reset and pump. Once LOCK is high the pump pulse ends at
+CLK's falling edge, which halves the step. In the 25 MHz range the ring's clock is divided by four, the
+ramp lasts 4 periods of CLK in an interval of 8, and the pump's currents are quartered, so the ramp
+time, the trim code and the step are those of the 100 MHz range. The loop follows O'Shaughnessy,
 "A CMOS, Self Calibrating, 100 MHz RC-Oscillator for ASIC Applications", section 2.
 
 ```
@@ -37,9 +41,10 @@ up or down, and the pump capacitor voltage VCTRL steers a current-starved ring. 
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | ground | |
 | EN | input | high runs the oscillator; low stops the ring with CLK low, clears the logic at once and discharges the pump capacitor. Hold EN low until VDD has reached 1.62 V |
+| RANGE | input | low selects 100 MHz, high 25 MHz; may change while EN is high, after which LOCK falls and the loop locks again |
 | TRIM[4:0] | input | static trim code; a higher code shortens R and raises the frequency |
-| CLK | output | clock, 100 MHz once trimmed and locked; not to be used before LOCK |
-| LOCK | output | high after eight intervals of alternating decisions, low after six equal ones |
+| CLK | output | clock, 100 MHz or 25 MHz once trimmed and locked; not to be used before LOCK |
+| LOCK | output | high after eight intervals of alternating decisions, low after ten equal ones |
 
 ## Results
 
@@ -123,11 +128,14 @@ From the project's root:
 | `make layout` | runs the Magic scripts of the drawn cells into build/layout |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, into build/sweeps |
 | `make trim_mismatch` | the trim search with the ramp interval put off by about 5% at ss and at ff |
-| `make model_records` | the model's records of 2,000 intervals in lock with decision noise, five seeds at each corner |
+| `make trim_die` | the trim search with the ramp interval 1% long at ss and 1% short at ff, a die between corners |
+| `make trim25` | the trim search in the 25 MHz range alone, at tt, ss and ff |
+| `make idd25` | the supply current in lock in the 25 MHz range at tt |
+| `make model_records` | the model's records of 2,000 intervals in lock with decision noise and the ring's own frequency noise, five seeds at each corner in both ranges |
 | `make model_trim` | the trim search on the model with the ramp interval 5% long at ss and 5% short at ff |
 | `make plots` | draws the datasheet's curves from the last `make test` (needs gnuplot, which it installs) |
 | `make doc/lintock_core.png` | draws the core's picture |
-| `tclsh scripts/trim_code.tcl FILE ?-start T?` | the production trim procedure: reads CLK from a waveform table at code 18 and prints the code nearest 100 MHz |
+| `tclsh scripts/trim_code.tcl FILE ?-start T?` | the production trim procedure: reads CLK from a waveform table at code 18 and prints the code nearest 100 MHz; with `-code C -stage confirm`, from a record at the chosen code C, keeps C or its neighbour on the far side of the target |
 
 `make test` is what CI runs, through `.ci/run`. It needs the tools below on the machine.
 
