@@ -7,9 +7,12 @@ E {}
 T {lvt follower shifts VCTRL up by about 0.65 V,
 so Mgm conducts from VCTRL = 0.
 biased at half of I_B (W=4 against W=8)} -2290 -540 0 0 0.25 0.25 {}
-T {lvt summing mirror, 1:1. pfet_01v8 diodes
-took about 1.36 V at 18 uA and drove
-Mgm into triode near the top of the range} -1840 -540 0 0 0.25 0.25 {}
+T {lvt summing mirror, 1:1. pfet_01v8
+diodes took about 1.36 V at 18 uA and
+drove Mgm into triode near the top of
+the range. L=1.2 at W/L = 8 for less
+flicker noise; W=4 at L=1 flattened
+the ss curve above 0.7 V} -1840 -640 0 0 0.25 0.25 {}
 T {floor current, 0.9 of I_B (W=7.2 against
 the W=8 unit on PBIAS), keeps the ring
 running with VCTRL at VSS and under 80 MHz at ff} -1460 -540 0 0 0.25 0.25 {}
@@ -18,19 +21,33 @@ and turns Mgm off} -2130 460 0 0 0.25 0.25 {}
 T {the 14 um res_high_po
 degeneration sets most of the
 gain, about 150 MHz/V at tt.
-Mgm is wide (W=8) so it stays
-saturated at the top of the range} -1900 460 0 0 0.25 0.25 {}
-T {every stage starves at a quarter of the
-summed current on both sides, for a 50%
-duty cycle (Mncopy half of Mndiode,
-Mstarvep half of Mpdiode, Mstarven
-a quarter of Mndiode)} -1580 460 0 0 0.25 0.25 {}
+Mgm keeps W/L = 16 so it
+stays saturated at the top of
+the range. L=1.2 takes its
+flicker noise in the ring to
+0.4 of that at L=0.5} -1900 460 0 0 0.25 0.25 {}
+T {every stage starves at the same share of
+the summed current on both sides, for a 50%
+duty cycle (Mstarven 1.1 of Mndiode's 4.85,
+Mncopy twice Mstarven, Mstarvep half of
+Mpdiode). Mndiode is 10% wider than four
+starve devices, so the ring keeps at tt the
+curve it had with nfet_01v8 at L=0.5.
+
+nb carries nfet_01v8_lvt at L=1.2: in the
+kit's models it has about a sixth of the rms
+flicker noise of nfet_01v8 at the same size,
+and its lower threshold leaves room for the
+longer channel. W=1.1 and L=1.2 keep off
+the model's bin edges at 1 um} -1580 460 0 0 0.25 0.25 {}
 T {minimum-length stage inverters, pfet twice
 the nfet, since the starving devices set the delay} -880 460 0 0 0.25 0.25 {}
 T {Menable is twice Mn1 wide, so gating
 stage 1 with EN adds little delay} -880 530 0 0 0.25 0.25 {}
 T {cw_n1 to cw_n5, cw_nb, cw_pb, cw_c2
-and cw_c3 are estimated wire loads} 0 460 0 0 0.25 0.25 {}
+and cw_c3 are estimated wire loads.
+cw_nb grew by 1 fF for the wider Mgm
+and summing mirror} 0 460 0 0 0.25 0.25 {}
 T {minimum-size stop devices park n1 to n5 alternately
 high and low while EN is low, so CLK ends low} -440 -500 0 0 0.25 0.25 {}
 T {buffer tapers by about three per stage
@@ -286,23 +303,23 @@ C {lab_wire.sym} -2040 -190 0 0 {name=l2 lab=x}
 C {sky130_fd_pr/nfet_01v8.sym} -1980 120 0 0 {name=Mxoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1930 120 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -2030 120 0 0 {name=l4 lab=enb}
-C {sky130_fd_pr/nfet_01v8.sym} -1820 0 0 0 {name=Mgm L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1820 0 0 0 {name=Mgm L=1.2 W=19.2 nf=1 mult=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 nrd=0.0151 nrs=0.0151 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1770 0 0 1 {name=l5 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -1800 120 0 0 {name=Rgm W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_wire.sym} -1800 70 0 0 {name=l6 lab=sg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1780 -250 0 1 {name=Mgmdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1780 -250 0 1 {name=Mgmdiode L=1.2 W=9.6 nf=1 mult=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1830 -250 0 0 {name=l7 lab=VDD}
 C {lab_wire.sym} -1770 -190 0 0 {name=l8 lab=pg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1620 -250 0 0 {name=Mgmcopy L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1620 -250 0 0 {name=Mgmcopy L=1.2 W=9.6 nf=1 mult=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1570 -250 0 1 {name=l9 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1380 -250 0 1 {name=Mfloor L=1 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1430 -250 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} -1330 -250 0 1 {name=l11 lab=PBIAS}
 C {lab_wire.sym} -1540 -180 0 0 {name=l12 lab=nb}
-C {capa.sym} -1680 60 0 0 {name=cw_nb m=1 value=5f}
-C {sky130_fd_pr/nfet_01v8.sym} -1580 240 0 1 {name=Mndiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} -1680 60 0 0 {name=cw_nb m=1 value=6f}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1580 240 0 1 {name=Mndiode L=1.2 W=4.85 nf=1 mult=1 ad=1.4065 as=1.4065 pd=10.28 ps=10.28 nrd=0.0598 nrs=0.0598 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1630 240 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -1180 240 0 0 {name=Mncopy L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1180 240 0 0 {name=Mncopy L=1.2 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1130 240 0 1 {name=l14 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1140 -250 0 1 {name=Mpdiode L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1190 -250 0 0 {name=l15 lab=VDD}
@@ -320,7 +337,7 @@ C {lab_pin.sym} -850 120 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} -950 120 0 0 {name=l22 lab=EN}
 C {lab_wire.sym} -880 70 0 0 {name=l23 lab=e1}
 C {lab_wire.sym} -880 190 0 0 {name=l24 lab=b1}
-C {sky130_fd_pr/nfet_01v8.sym} -900 240 0 0 {name=Mstarven1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 240 0 0 {name=Mstarven1 L=1.2 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -850 240 0 1 {name=l25 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -680 -130 0 0 {name=Mstop1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -630 -130 0 1 {name=l26 lab=VDD}
@@ -335,7 +352,7 @@ C {lab_wire.sym} -440 -180 0 0 {name=l31 lab=a2}
 C {sky130_fd_pr/nfet_01v8.sym} -460 0 0 0 {name=Mn2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -410 0 0 1 {name=l32 lab=VSS}
 C {lab_wire.sym} -440 190 0 0 {name=l33 lab=b2}
-C {sky130_fd_pr/nfet_01v8.sym} -460 240 0 0 {name=Mstarven2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 240 0 0 {name=Mstarven2 L=1.2 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -410 240 0 1 {name=l34 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -240 0 0 0 {name=Mstop2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -190 0 0 1 {name=l35 lab=VSS}
@@ -350,7 +367,7 @@ C {lab_wire.sym} 0 -180 0 0 {name=l40 lab=a3}
 C {sky130_fd_pr/nfet_01v8.sym} -20 0 0 0 {name=Mn3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 30 0 0 1 {name=l41 lab=VSS}
 C {lab_wire.sym} 0 190 0 0 {name=l42 lab=b3}
-C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=Mstarven3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 240 0 0 {name=Mstarven3 L=1.2 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 30 240 0 1 {name=l43 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -130 0 0 {name=Mstop3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l44 lab=VDD}
@@ -365,7 +382,7 @@ C {lab_wire.sym} 440 -180 0 0 {name=l49 lab=a4}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=Mn4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 0 0 1 {name=l50 lab=VSS}
 C {lab_wire.sym} 440 190 0 0 {name=l51 lab=b4}
-C {sky130_fd_pr/nfet_01v8.sym} 420 240 0 0 {name=Mstarven4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 240 0 0 {name=Mstarven4 L=1.2 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 470 240 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=Mstop4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 690 0 0 1 {name=l53 lab=VSS}
@@ -380,7 +397,7 @@ C {lab_wire.sym} 880 -180 0 0 {name=l58 lab=a5}
 C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=Mn5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 910 0 0 1 {name=l59 lab=VSS}
 C {lab_wire.sym} 880 190 0 0 {name=l60 lab=b5}
-C {sky130_fd_pr/nfet_01v8.sym} 860 240 0 0 {name=Mstarven5 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 240 0 0 {name=Mstarven5 L=1.2 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 910 240 0 1 {name=l61 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -130 0 0 {name=Mstop5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1130 -130 0 1 {name=l62 lab=VDD}
