@@ -418,12 +418,12 @@ The second change divides the ring's clock by four in place of the sliced stages
      - None; the start-up row runs in the 100 MHz range.
      - the review's run at ss.
    * - D4
-     - At ff, -40 C and code 31 the ring's top is 344.1 MHz (2.906 ns), and its first periods after
-       enable are 2.74 ns, under the logic's 2.9 ns timing clock.
+     - At ff, -40 C and code 31 the ring's top was 344.1 MHz (2.906 ns), and its first periods after
+       enable 2.74 ns, under the logic's 2.9 ns timing clock.
      - low
-     - None yet: the fast corner's slack of 0.21 ns covers 2.69 ns. Timing the logic at 2.6 ns is later
-       work.
-     - flow bench.
+     - The quieter ring's bias (C4) lowered the top there to 316.1 MHz (3.16 ns); the logic stays timed
+       at 2.9 ns.
+     - flow bench; the ring's top measured by a deck of the ring alone at code 31 and VCTRL at VDD.
    * - D5
      - CI changes RANGE at one point of the clock cycle only.
      - low

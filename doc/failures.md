@@ -83,9 +83,11 @@ transconductor restored the range to 174 MHz.
 
 ## Ring too fast and floor spread too wide
 
-The first ring gave a 120 MHz floor at tt, from too much starving current. Each stage now starves at a
-quarter of the summed current. The floor then spread from 42 (ss) to 83 MHz (ff); a floor current of
-0.9 of I_B and a 14 um degeneration resistor brought it to 34 to 56 MHz.
+The first ring gave a 120 MHz floor at tt, from too much starving current. Each stage then starved at a
+quarter of the summed current, and now at the same share on both sides, 1.1/4.85, since the devices on
+nb became nfet_01v8_lvt at L=1.2 (Ring noise from flicker on nb, below). The floor then spread from 42
+(ss) to 83 MHz (ff); a floor current of 0.9 of I_B and a 14 um degeneration resistor brought it to 34 to
+56 MHz.
 
 ## Whole loop slowed by its clock load
 
@@ -257,3 +259,23 @@ The production trim procedure counted every rising crossing of 0.9 V as an edge,
 with ringing of ±0.5 V about 0.9 V after each falling edge read as a far faster clock and chose code 0
 with exit status 0. An edge now counts only after the clock has swung from below a tenth of its swing
 to above nine tenths, and a record whose periods depart from their median by more than 5% is refused.
+
+## Sliced ring stages do not scale by four
+
+Three of four parallel slices of every stage, switched off by gated copies of the bias lines, left
+4·f25 2% to 15% off f100 across tt, ss and ff: the dead slices' inner nodes float on the stage outputs,
+their lvt starve pfets leak about 30 nA each at 105 C, and the transmission gate of the gated copy is
+nearly off at ss, so the copy lags pb. The ring now runs alike in both ranges, and its clock is divided
+by four in the 25 MHz range.
+
+## Ring noise from flicker on nb
+
+Estimated from .noise, the ring's relative frequency noise over an interval was 0.109% at tt, mostly
+flicker of the L=0.5 nfet_01v8 diode and copy on nb, and it spread the model's records in lock to 0.55%
+to 0.61%. Longer nfet_01v8 devices alone got no lower than 0.051% and made the ring 8% to 15% faster,
+because the longer starve channels share their charge onto the stages' inner nodes. The devices on nb
+became nfet_01v8_lvt at L=1.2 (about a sixth of the flicker of nfet_01v8 at the same size), with the
+diode 10% wider for the same curve, and the transconductor and its summing mirror were lengthened at the
+same W/L, which gave 0.039% (tt), 0.034% (ss) and 0.038% (ff). A summing mirror of W=4 at L=1 first
+starved the transconductor at ss, flattening the curve above 0.7 V, and it kept its W/L of 8.
+
