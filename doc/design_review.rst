@@ -421,8 +421,8 @@ The second change divides the ring's clock by four in place of the sliced stages
      - At ff, -40 C and code 31 the ring's top was 344.1 MHz (2.906 ns), and its first periods after
        enable 2.74 ns, under the logic's 2.9 ns timing clock.
      - low
-     - The quieter ring's bias (C4) lowered the top there to 316.1 MHz (3.16 ns); the logic stays timed
-       at 2.9 ns.
+     - The quieter ring's bias (C4) lowered the settled top there to 316.1 MHz (3.16 ns); the logic
+       stays timed at 2.9 ns. The first periods after enable were not measured again.
      - flow bench; the ring's top measured by a deck of the ring alone at code 31 and VCTRL at VDD.
    * - D5
      - CI changes RANGE at one point of the clock cycle only.
