@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lintock_trim lintock_ref lintock_ramp lintock_comp lintock_pump lintock_pumpbuf lintock_vco
+CELLS := lintock_trim lintock_ref lintock_ramp lintock_comp lintock_pump lintock_pumpbuf lintock_divider lintock_vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/lintock_ctrl.sv
 COSIM := build/cosim/lintock_ctrl_cosim.so
@@ -21,6 +21,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@! grep -q "IS MISSING" $@ || { echo "$* uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
 
 build/netlist/lintock_pump.spice: xschem/lintock_pumpbuf.sch
+build/netlist/lintock_vco.spice: xschem/lintock_divider.sch
 
 # the trim array is a regular chain typed out by a script; run after changing it
 schematics:
@@ -73,7 +74,7 @@ loop: all
 SWEEPS := signoff/sweeps/lintock_sweeps.toml
 CROSSINGS := ss,ff_low,ss_rc_low,ff_rc_high
 crossings: all
-	signoff sim $(SWEEPS) pumpbuf startup vco ring --corner $(CROSSINGS) -j 2 --out build/sweeps/blocks
+	signoff sim $(SWEEPS) pumpbuf startup vco ring divider --corner $(CROSSINGS) -j 2 --out build/sweeps/blocks
 	signoff sim $(SWEEPS) ramp --corner $(CROSSINGS) --samples 2 -j 2 --out build/sweeps/ramp
 	signoff sim $(SWEEPS) loop --corner ss_rc_low --at vdd=1.62 --at temp=-40 --out build/sweeps/loop_ss_rc_low
 	signoff sim $(SWEEPS) loop --corner ff_rc_high --at vdd=1.98 --at temp=105 --out build/sweeps/loop_ff_rc_high

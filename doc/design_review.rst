@@ -404,8 +404,11 @@ The second change divides the ring's clock by four in place of the sliced stages
      - The divider's 122 standard-cell transistors make every whole-loop run 1.77 times slower (47.5 s
        against 26.8 s of CPU for 1.5 us at tt), so CI passes 180 core-minutes.
      - high
-     - A divider cell of few transistors.
-     - the README's table of CPU time.
+     - A divider cell of its own, lintock_divider: 66 transistors of static latches. The same 1.5 us
+       of the loop deck at tt took 59.3 s of CPU with it, 81.3 s with the kit cells and 40.0 s with
+       the ring's clock wired straight to CLK, run side by side on this machine.
+     - divider bench (ratio in both ranges, no runt pulse at a change of RANGE); the README's table
+       of CPU time.
    * - D2
      - VCTRL's shift between ranges, 0.04 mV, was refused as a figure not in mV.
      - medium

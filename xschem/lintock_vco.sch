@@ -59,12 +59,10 @@ so f25 is f100/4 at every VCTRL and corner. Switching
 off three of four stage slices missed that by 2% to 15%,
 because the off slices' inner nodes float on the stage
 outputs and their starve devices leak at 105 C} -420 900 0 0 0.25 0.25 {}
-T {RANGE is taken on a falling edge of c2 while q2 is low,
-so the clock mux switches with both inputs low and CLK
-gets no runt pulse} 440 900 0 0 0.25 0.25 {}
-T {the divider is held in reset in the 100 MHz range.
-smallest drives: no output drives more than two pins,
-and the clock mux drives only the last buffer stage} 1000 900 0 0 0.25 0.25 {}
+T {66 transistors of static latches in place of six kit
+cells (122): the whole-loop runs simulate every device
+of the ring's clock path, and the kit cells made them
+1.8 times slower. ENB comes from the enb inverter} 440 900 0 0 0.25 0.25 {}
 N -2300 -420 2180 -420 {}
 N -2300 420 2180 420 {}
 N -2100 -280 -2100 -420 {}
@@ -283,12 +281,6 @@ N 2120 150 2120 180 {}
 N 2120 180 2120 210 {}
 N 2000 180 2080 180 {}
 N 2120 180 2180 180 {}
-N -210 800 -100 800 {}
-N -100 800 -100 780 {}
-N -100 780 10 780 {}
-N 420 780 520 780 {}
-N 600 800 710 800 {}
-N 890 780 1000 780 {}
 N 1690 -60 1690 0 {}
 N 1690 60 1690 420 {}
 N 1440 800 1500 800 {}
@@ -426,34 +418,14 @@ C {lab_pin.sym} 2150 240 0 1 {name=l74 lab=VSS}
 C {ipin.sym} 2000 180 0 0 {name=p3 lab=EN}
 C {lab_pin.sym} 2180 180 0 1 {name=l75 lab=enb}
 C {lab_pin.sym} 1730 -60 0 0 {name=l76 lab=c3}
-C {sky130_stdcells/dfrbp_1.sym} -300 800 0 0 {name=xdiv1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -390 780 0 0 {name=l77 lab=c2}
-C {lab_pin.sym} -390 800 0 0 {name=l78 lab=q1b}
-C {lab_pin.sym} -390 820 0 0 {name=l79 lab=run}
-C {lab_pin.sym} -210 780 0 1 {name=l80 lab=q1}
-C {lab_wire.sym} -150 800 0 0 {name=l81 lab=q1b}
-C {sky130_stdcells/dfrbp_1.sym} 100 800 0 0 {name=xdiv2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 10 800 0 0 {name=l82 lab=q2b}
-C {lab_pin.sym} 10 820 0 0 {name=l83 lab=run}
-C {lab_pin.sym} 190 780 0 1 {name=l84 lab=q2}
-C {lab_pin.sym} 190 800 0 1 {name=l85 lab=q2b}
-C {ipin.sym} 420 780 0 0 {name=p7 lab=RANGE}
-C {sky130_stdcells/mux2_1.sym} 560 800 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 520 820 0 0 {name=l86 lab=sel}
-C {lab_pin.sym} 520 860 0 0 {name=l87 lab=q2}
-C {lab_wire.sym} 660 800 0 0 {name=l88 lab=next}
-C {sky130_stdcells/dfrtn_1.sym} 800 800 0 0 {name=xsel VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 710 780 0 0 {name=l89 lab=c2}
-C {lab_pin.sym} 710 820 0 0 {name=l90 lab=EN}
-C {lab_wire.sym} 950 780 0 0 {name=l91 lab=sel}
-C {sky130_stdcells/and2_1.sym} 1060 800 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1000 820 0 0 {name=l92 lab=EN}
-C {lab_pin.sym} 1120 800 0 1 {name=l93 lab=run}
-C {sky130_stdcells/mux2_1.sym} 1400 800 0 0 {name=xclock VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 780 0 0 {name=l94 lab=c2}
-C {lab_pin.sym} 1360 820 0 0 {name=l95 lab=q2}
-C {lab_pin.sym} 1360 860 0 0 {name=l96 lab=sel}
-C {lab_pin.sym} 1440 800 0 1 {name=l97 lab=c3}
 C {capa.sym} 1690 30 0 0 {name=cw_c2 m=1 value=5f}
 C {capa.sym} 1500 830 0 0 {name=cw_c3 m=1 value=2f}
 C {lab_pin.sym} 1500 860 0 1 {name=l98 lab=VSS}
+C {lintock_divider.sym} 1360 800 0 0 {name=xdivider}
+C {lab_pin.sym} 1280 770 0 0 {name=l77 lab=c2}
+N 1200 800 1280 800 {}
+C {ipin.sym} 1200 800 0 0 {name=p7 lab=RANGE}
+C {lab_pin.sym} 1280 830 0 0 {name=l78 lab=enb}
+C {lab_pin.sym} 1360 730 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 1360 870 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1500 800 0 1 {name=l81 lab=c3}

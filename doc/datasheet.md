@@ -49,7 +49,8 @@ trim code and the charge per step are those of the 100 MHz range.
 | lintock_ramp | C and Cref of 2 pF each (two cap_mim_m3_1 units of 22.14 um each, common centroid), PMOS reset switch, hold switch that steers the mirror current to a dummy node |
 | lintock_comp | StrongARM latch with a pfet_01v8_lvt input pair, and an SR latch that holds DEC between compares |
 | lintock_pump | up and down sources steered between the 20 pF pump capacitor and a dump node that a unity-gain buffer holds at VCTRL; the up source and its replica are four slices each, three of which RANGE turns off |
-| lintock_vco | five current-starved stages with a floor current from PBIAS and a level-shifted transconductor on VCTRL, a divide-by-four with a clock switch that changes only while both clocks are low, and a buffer to CLK |
+| lintock_vco | five current-starved stages with a floor current from PBIAS and a level-shifted transconductor on VCTRL, the divider, and a buffer to CLK |
+| lintock_divider | divide-by-four of the ring's clock (a two-stage Johnson counter) and a clock switch that changes only while both clocks are low: 66 transistors of static latches with clocked keepers |
 | lintock_ctrl | counter of 20 or 8 periods, phase decoder and lock detector, RANGE taken through two flip-flops: 29 flip-flops of sky130_fd_sc_hd, placed and routed by the stock OpenROAD flow for timing only |
 
 ## Pins
@@ -166,12 +167,37 @@ A die is trimmed once, at 1.8 V and 27 C, with a single measurement at the typic
    two-column table of time and v(clk) with a header line). It measures the mean frequency over whole
    periods from the first rising edge after T_LOCK, predicts every code from the trim array's design
    ratio, and prints the code nearest 100 MHz with the fractional code where the prediction crosses it.
-4. Program that code.
+4. Program that code, record CLK again at it after LOCK, and run
+   `tclsh scripts/trim_code.tcl RECORD2 -start T_LOCK -code C -stage confirm`. It keeps the chosen code
+   C, or its neighbour on the far side of the target if that one is predicted nearer, and prints the
+   code to keep.
+5. Program the code that the second stage printed.
+
+The second stage is there because the prediction from code 18 misses by a few tenths of a percent: at
+the slow and fast corners the trim bench saw 98.75 MHz predicted against 99.09 MHz run, and 99.70 MHz
+against 99.29 MHz, on dies put between corners (below). The procedure refuses a record whose periods
+depart from their median by more than 5%, and counts an edge only after CLK has swung from below a
+tenth of its swing to above nine tenths, so ringing on CLK is not read as edges.
 
 At the three process corners the procedure put the dies at codes 18, 28 and 3 (fractional 18.08,
-28.14 and 3.04), where they run at 99.85, 99.98 and 99.50 MHz. On the model with the ramp interval put
-5% long at ss and 5% short at ff, it chose codes 30 and 0, which run at 100.38 and 100.49 MHz; the fast
-die then needs a code below 0, so a die more than about 5.5% short leaves the ±1% window.
+28.14 and 3.04), where they run at 99.85, 99.98 and 99.50 MHz. One code serves both ranges: the 25 MHz
+range alone, trimmed by the same procedure (`make trim25`, 2026-12-25, with the divider of 66
+transistors), chose the same codes 18, 28 and 3 (fractional 18.09, 28.14 and 3.05), which run there at
+24.953, 25.003 and 24.867 MHz.
+
+**A die between corners.** `make trim_die` (2026-12-25, same design) runs the trim bench with the ramp
+interval put 0.90% long at ss and 1.23% short at ff, so the dies fall between codes:
+
+| Die | Fractional code | Code kept | 100 MHz range (MHz) | 25 MHz range (MHz) |
+|---|---|---|---|---|
+| ss, interval 0.90% long | 28.48 | 28 | 99.09 | 24.77 |
+| ff, interval 1.23% short | 2.19 | 2 | 99.29 | 24.82 |
+
+The second stage kept the first code in both, since the neighbour on the far side of 100 MHz is
+predicted further off: code 29 at 101.78 MHz and code 3 at 100.87 MHz. A die between corners is thus within 0.91% of 100 MHz in the 100 MHz range
+and within 0.93% of 25 MHz in the 25 MHz range in these runs. On the model with the ramp interval put
+5% long at ss and 5% short at ff, the procedure chose codes 30 and 0, which run at 100.38 and 100.49
+MHz; the fast die then needs a code below 0, so a die more than about 5.5% short leaves the ±1% window.
 
 The prediction uses f(code) = f(18)·R(18)/R(code) with R(code) proportional to 34.8877 + (31 − code),
 the ratio of the base to one unit body of the kit's res_high_po at typical and 27 C. The procedure fails

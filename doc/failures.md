@@ -279,3 +279,23 @@ diode 10% wider for the same curve, and the transconductor and its summing mirro
 same W/L, which gave 0.039% (tt), 0.034% (ss) and 0.038% (ff). A summing mirror of W=4 at L=1 first
 starved the transconductor at ss, flattening the curve above 0.7 V, and it kept its W/L of 8.
 
+
+## A divider of kit cells slowed every whole-loop run
+
+The divide-by-four of the 25 MHz range was first six kit cells (two dfrbp, a dfrtn, two mux2 and an
+and2, 122 transistors). The whole-loop benches simulate every device on the ring's clock path, and these
+made a run 1.77 times slower per simulated microsecond, which put CI past its CPU budget. The divider is
+now a cell of its own, lintock_divider, 66 transistors of static latches.
+
+## A dynamic divider lost its state
+
+A first lintock_divider of single-phase (TSPC) flip-flops, 49 transistors, divided correctly at tt and
+at 350 MHz at ff and -40 C, but at ff and 105 C on a 40 MHz clock its floating nodes leaked and took
+coupling from the next stage's clock within one period, and the output ran at a third of a clock period.
+The latches became static, with keepers.
+
+## Weak keepers lost to a series pull-up
+
+Static latches with always-on weak keepers (W=0.42, L=1, then L=2) held the master latch at about 0.7 V
+at ss and -40 C: the input reached the latch through a NOR's two series pfets and a transmission gate,
+no stronger than the keeper. Each keeper is now a clocked inverter that is off while its latch is open.
