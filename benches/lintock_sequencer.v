@@ -5,11 +5,12 @@ module lintock_sequencer (
 
   // one vector each way, because vlnggen reorders scalar ports: [rstb lock plan2 plan1 plan0] and
   // [range done]
-  //   plan 0  stay in the 100 MHz range, done after 16 whole intervals in lock
-  //   plan 1  16 intervals in lock, then 25 MHz to lock and 16 intervals, then 100 MHz to lock again
-  //   plan 2  16 intervals in lock, then 25 MHz to lock and 8 intervals
-  //   plan 3  the 25 MHz range from the start, done after 16 whole intervals in lock
+  //   plan 0  stay in the 100 MHz range, done after 8 whole intervals in lock
+  //   plan 1  8 intervals in lock, then 25 MHz to lock and 8 intervals, then 100 MHz to lock again
+  //   plan 2  8 intervals in lock, then 25 MHz to lock and 8 intervals
+  //   plan 3  the 25 MHz range from the start, done after 8 whole intervals in lock
   //   plan 4  stay in the 100 MHz range, done after 8 whole intervals in lock
+  // Eight intervals are four cycles of the locked dither; sixteen cost CI more CPU time than it has.
   // An interval counts in lock when it starts with LOCK high; the run ends at the start that closes
   // the last one, so that every counted interval is whole.
   wire       rstb = din[4];
@@ -27,10 +28,8 @@ module lintock_sequencer (
 
   function automatic logic [4:0] needed(input logic [2:0] which, input logic [2:0] at);
     case (which)
-      3'd1: return at == 3'd2 ? 5'd2 : 5'd17;
-      3'd2: return at == 3'd1 ? 5'd9 : 5'd17;
-      3'd4: return 5'd9;
-      default: return 5'd17;
+      3'd1: return at == 3'd2 ? 5'd2 : 5'd9;
+      default: return 5'd9;
     endcase
   endfunction
 

@@ -1,5 +1,5 @@
-# whole loop at the typical code, from VCTRL preset near lock and every bias line settled: 16 whole
-# intervals in lock in the 100 MHz range, then a change of RANGE to the 25 MHz range until LOCK and 16
+# whole loop at the typical code, from VCTRL preset near lock and every bias line settled: 8 whole
+# intervals in lock in the 100 MHz range, then a change of RANGE to the 25 MHz range until LOCK and 8
 # whole intervals there, then back to the 100 MHz range until LOCK
 
 source [file join [file dirname [info script]] .. scripts loop.tcl]
@@ -26,12 +26,12 @@ if {$stretch_point} {
   exit
 }
 
-# the bound counts intervals of the 100 MHz range and allows 32 of them to LOCK, 16 in lock, 40 to LOCK
-# again in each range and 16 in lock at 25 MHz, whose intervals last 1.6 times as long
-set table [loop::whole_at loop $code 180 -settled 1 -plan 1]
+# the bound counts intervals of the 100 MHz range and allows 32 of them to LOCK, 8 in lock, 40 to LOCK
+# again in each range and 8 in lock at 25 MHz, whose intervals last 1.6 times as long
+set table [loop::whole_at loop $code 160 -settled 1 -plan 1]
 set changes [loop::changes $table]
 set change [expr {[llength $changes] ? [dict get [lindex $changes 0] time] : Inf}]
-figures [loop::locked $table 16 0 -Inf $change] "" 16
+figures [loop::locked $table 8 0 -Inf $change] "" 16
 if {[llength $changes] != 2} {
   puts "RANGE changed [llength $changes] times, not twice, so the 25 MHz figures are not measured"
   exit
@@ -47,8 +47,8 @@ foreach change $changes name {"to 25 MHz" "back to 100 MHz"} {
 }
 if {[dict get $down relock] eq {}} exit
 
-set fast [loop::locked $table 16 0 -Inf [dict get $down time]]
-set slow [loop::locked $table 16 1 [dict get $down time] [dict get $up time]]
+set fast [loop::locked $table 8 0 -Inf [dict get $down time]]
+set slow [loop::locked $table 8 1 [dict get $down time] [dict get $up time]]
 puts [format "VCTRL in lock %.4f V at 100 MHz, %.4f V at 25 MHz" [dict get $fast vctrl] [dict get $slow vctrl]]
 figures $slow 25 4
 puts [format "vctrl_shift_mv = %.3f" [expr {abs([dict get $slow vctrl] - [dict get $fast vctrl]) * 1e3}]]

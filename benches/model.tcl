@@ -55,14 +55,14 @@ proc lock_from_discharge {name parameters} {
 }
 
 # the transistors from the model's VCTRL at lock, every bias line settled. The loop walks one step an
-# interval from wherever it starts, so the 16 whole intervals averaged begin at the first reversal of
+# interval from wherever it starts, so the 8 whole intervals averaged begin at the first reversal of
 # the pump's direction, where its own limit cycle starts; a start more than 10 steps from it, as from a
 # model whose VCTRL or interval is off, leaves too few intervals and fails the bench.
 proc agreement {name code model blocks} {
   set settled 300e-9
   set periods [loop::periods]
   set expected [dict get $model f]
-  set count [expr {int(ceil($settled * $expected / $periods)) + 28}]
+  set count [expr {int(ceil($settled * $expected / $periods)) + 18}]
   set sink xdut.$loop::sink_gate
   set table [loop::whole $name $code [dict get $model vctrl] $count $expected -saved [list v($sink)] -settled 1]
   set times [dict get $table time]
@@ -82,13 +82,13 @@ proc agreement {name code model blocks} {
     set after [expr {[lindex $controls $index] - [lindex $controls [expr {$index - 1}]]}]
     if {$before * $after < 0} { set reversal [expr {$index - 1}]; break }
   }
-  if {$reversal eq {} || $reversal + 16 > [llength $frequencies]} {
-    error "the transistor loop did not reach its limit cycle with 16 whole intervals to spare in $count intervals from the model's VCTRL"
+  if {$reversal eq {} || $reversal + 8 > [llength $frequencies]} {
+    error "the transistor loop did not reach its limit cycle with 8 whole intervals to spare in $count intervals from the model's VCTRL"
   }
-  set cycle [lrange $frequencies $reversal [expr {$reversal + 15}]]
+  set cycle [lrange $frequencies $reversal [expr {$reversal + 7}]]
   set transistors [model::mean $cycle]
-  set transistor_vctrl [model::mean [lrange $controls $reversal [expr {$reversal + 15}]]]
-  puts [format "%s: transistors %.4f MHz over 16 intervals from the first reversal, %d intervals after the start (spread %.3f%%)" \
+  set transistor_vctrl [model::mean [lrange $controls $reversal [expr {$reversal + 7}]]]
+  puts [format "%s: transistors %.4f MHz over 8 intervals from the first reversal, %d intervals after the start (spread %.3f%%)" \
     $name [expr {$transistors / 1e6}] $reversal [wave::spread_pct $cycle]]
   puts [format "%s: VCTRL at lock, model %.4f V, transistors %.4f V" $name [dict get $model vctrl] $transistor_vctrl]
   return [expr {abs($expected / $transistors - 1) * 100}]

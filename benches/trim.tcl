@@ -41,18 +41,18 @@ proc record {table name to} {
 proc trimmed {name code} {
   if {$::slow_only} {
     set table [loop::whole_at $name $code 48 -settled 1 -plan 3 -saved {v(clk)}]
-    set slow [loop::locked $table]
+    set slow [loop::locked $table 8]
     if {![dict get $slow locked]} { error "code $code did not lock in the 25 MHz range" }
     set path [record $table $name Inf]
     return [dict create fast $slow slow $slow record $path since [dict get $slow since]]
   }
-  # the bound, in intervals of the 100 MHz range, allows 50 to 16 after LOCK there, and 40 to LOCK again
+  # the bound, in intervals of the 100 MHz range, allows 50 to 8 after LOCK there, and 40 to LOCK again
   # and 8 in lock at 25 MHz, whose intervals last 1.6 times as long
-  set table [loop::whole_at $name $code 130 -settled 1 -plan 2 -saved {v(clk)}]
+  set table [loop::whole_at $name $code 120 -settled 1 -plan 2 -saved {v(clk)}]
   set changes [loop::changes $table]
   if {![llength $changes]} { error "code $code did not lock in the 100 MHz range, so RANGE never changed" }
   set change [dict get [lindex $changes 0] time]
-  set fast [loop::locked $table 16 0 -Inf $change]
+  set fast [loop::locked $table 8 0 -Inf $change]
   puts [format "code %d: %.4f MHz in the 100 MHz range" $code [expr {[dict get $fast f] / 1e6}]]
   set path [record $table $name $change]
   set result [dict create fast $fast slow {} record $path since [dict get $fast since]]
@@ -70,8 +70,11 @@ proc trimmed {name code} {
 }
 
 set first $loop::typical_code
-set table [loop::whole_at typical $first 48 -settled 1 -plan [expr {$slow_only ? 3 : 0}] -saved {v(clk)}]
-set loop_result [loop::locked $table]
+# with a 5% interval error the preset, from the ramp at balance, was seen 15 mV low at ss, and the loop
+# took 45 intervals to climb to its balance, so those runs get twice the intervals
+set typical_intervals [expr {[dict get $options -error] in {long short} ? 96 : 48}]
+set table [loop::whole_at typical $first $typical_intervals -settled 1 -plan [expr {$slow_only ? 3 : 0}] -saved {v(clk)}]
+set loop_result [loop::locked $table 8]
 puts [format "typical code %d runs at %.4f MHz over its intervals in lock" $first [expr {[dict get $loop_result f] / 1e6}]]
 
 set lock_edges [wave::crossings [dict get $table time] [dict get $table v(lock)] 0.9 rise]

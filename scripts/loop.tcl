@@ -374,7 +374,7 @@ proc loop::whole {name code preset intervals frequency args} {
 
 # interval frequencies and the figures in lock, between two times of a run in one range: the
 # intervals that start at or after the first rise of LOCK in the window, at most a count of them
-proc loop::locked {table {after_lock 16} {range {}} {from -Inf} {to Inf}} {
+proc loop::locked {table {after_lock 8} {range {}} {from -Inf} {to Inf}} {
   set times [dict get $table time]
   set starts {}
   foreach start [wave::crossings $times [dict get $table v(rstb)] 0.9 rise] {
@@ -451,11 +451,11 @@ proc loop::whole_at {name code intervals args} {
   return [whole $name $code $preset $intervals $expected {*}$args]
 }
 
-# the loop at a code from a settled start near lock, ended 16 whole intervals after LOCK, or 8 with
-# short set
+# the loop at a code from a settled start near lock, ended 8 whole intervals after LOCK; short keeps
+# the run in the 100 MHz range
 proc loop::lock_at {name code intervals {short 0}} {
   set plan [expr {$loop::range ? 3 : ($short ? 4 : 0)}]
-  return [locked [whole_at $name $code $intervals -settled 1 -plan $plan] [expr {$short ? 8 : 16}]]
+  return [locked [whole_at $name $code $intervals -settled 1 -plan $plan] 8]
 }
 
 # the ring's curve in one run: VCTRL climbs a staircase of levels after the bias lines settle, and

@@ -14,27 +14,49 @@ against the transistors. The runs use the configuration in signoff/sweeps, outsi
 
 ## Blocks
 
-The vco and pumpbuf figures are from `make crossings` on 2026-12-25 at commit 5a34785, on the
-schematics of the trim array, the reference, the ring and the pump buffer, which later commits left
-alone. The startup and ramp figures are from the same target's commands run again at commit d2c4d3f,
-after the comparator's pair was shortened, with the ramp bench's search fixed as in the commit after it;
-both benches hold the extracted lintock_core. The ramp deck draws mismatch, so it ran two fixed-seed
-samples at each crossing. The logic bench has no corner, because it runs the RTL in Icarus, so it was
-not run here.
+The figures below are from `make crossings` on 2026-12-25 at commit b3c2704 (the divider of 66
+transistors), on the schematics of the trim array, the reference, the ring, the divider and the pump
+buffer; the startup bench holds the extracted lintock_core. The vco and ring benches run both ranges,
+the divider bench its own clocks in both. The ramp deck draws mismatch, so it ran two fixed-seed
+samples at each crossing; its mismatch row over two samples means nothing and is not quoted. The logic
+bench has no corner, because it runs the RTL in Icarus, so it was not run here.
 
 | Figure | Limit | ss | ff_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| vco floor_mhz | 30 to 80 | 43.66 | 59.85 | 55.71 | 49.21 |
-| pumpbuf pm_deg | at least 60 | 79.03 | 75.93 | 76.34 | 78.17 |
-| startup first_up_us | at most 2 | 0.587 | 0.402 | 0.430 | 0.502 |
-| ramp interval_ns, two samples | | 191.48, 194.30 | 125.08, 126.02 | 113.36, 114.92 | 211.64, 215.70 |
+| vco floor_mhz | 30 to 80 | 45.81 | 59.37 | 58.74 | 47.90 |
+| vco floor25_mhz | 7.5 to 20 | 11.45 | 14.84 | 14.69 | 11.98 |
+| ring curve_error_pct, 4·f25 against f100 | at most 1 | 0.009 | 0.016 | 0.040 | 0.001 |
+| divider ratio25, 330 MHz and 40 MHz clocks | 3.999 to 4.001 | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0004 |
+| divider narrowest pulse at a change of RANGE, share of a half period | at least 0.8 | 0.976 | 0.981 | 0.976 | 0.992 |
+| pumpbuf pm_deg | at least 60 | 79.69 | 76.89 | 77.24 | 78.88 |
+| startup first_up_us | at most 2 | 0.878 | 0.644 | 0.656 | 0.809 |
+| ramp interval_ns, two samples | | 195.92, 203.65 | 126.18, 129.90 | 195.92, 203.65L | 211.89, 218.24 |
 
-Every block works at every crossing and meets its row.
+Every block works at every crossing and meets its row. The first up step comes later than in the run
+at commit d2c4d3f (0.587 us at ss); the cause among the changes since then was not looked into, and the
+row's 2 us holds at every crossing.
 
 ## Whole loop at the typical code
 
 The loop bench at each passive crossing, at its transistors' own supply and temperature, on the
-extracted core.
+extracted core: 16 intervals in lock in the 100 MHz range, then a change to the 25 MHz range, 16
+intervals in lock there, and a change back. Run by `make crossings` on 2026-12-25 at commit b3c2704.
+
+| Crossing | f_mhz | frc | spread_pct | lock_flag | f25_mhz | frc25 | spread25_pct | VCTRL shift (mV) | relock down, up (intervals) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_rc_low, 1.62 V, -40 C | 137.00 | 0.96981 | 0.076 | 0 | not reached | | | | |
+| ff_rc_high, 1.98 V, 105 C | 74.06 | 0.97117 | 0.046 | 1 | 18.49 | 0.96992 | 0.077 | 0.887 | 12, 10 |
+
+At ss_rc_low the loop reached its balance from the preset and stayed there (VCTRL 0.5541 V to
+0.5552 V over 20 us), but LOCK never rose, so RANGE never changed: the decisions ran mostly two up, two
+down, with few runs of alternation, where LOCK needs eight. That is the pattern of a decision that
+reaches the pump an interval late, as when the comparator does not decide within the 7.3 ns compare
+period at 137 MHz, 1.62 V and -40 C (the first run below); the comparator's timing was not probed in
+this run. The run at commit d2c4d3f locked at this crossing at 137.02 MHz. A die at this crossing is
+trimmed to about 100 MHz before use, where the compare period is 10 ns; that case was not run. The
+miss stands as found.
+
+Earlier runs, before the second range:
 
 | Crossing | Commit | f_mhz | frc | spread_pct | lock_flag |
 |---|---|---|---|---|---|
@@ -47,8 +69,7 @@ intervals, 133.35 MHz after 110, LOCK low), because the comparator did not decid
 compare period there. The same die locked at the trim conditions, 1.8 V and 27 C (133.37 MHz,
 frc 0.97030), and ff_rc_high locked (74.22 MHz, frc 0.97335). The same slowness kept the trimmed slow
 die from locking at its corner in CI, and the pair was shortened to L=0.5 (Design failures, "Slow die at
-its extreme, on the drawn core"), after which
-both crossings lock.
+its extreme, on the drawn core").
 
 A run on the schematics before the core was drawn (commit 01d7230) locked both passive crossings at
 136.08 MHz (frc 0.95063) and 74.10 MHz (frc 0.96578).

@@ -152,10 +152,13 @@ there, because the resistor's temperature coefficient is not compensated. The su
 clock: 1.62 V and 1.98 V differ by under 0.03% at either temperature.
 
 In lock from discharge the loop climbs one up step (0.35 mV to 0.55 mV of VCTRL) per interval from the
-ring's floor. The model's records in lock with decision noise, an estimate from .noise, spread by at
-most 0.34% over 2,000 intervals with no fall of LOCK; with 1.5 times that noise, which stands for the
-comparator's own noise that the estimate leaves out, they reach 0.42% (Real-number model of the loop,
-Records outside CI).
+ring's floor. The model's records in lock with the whole noise estimate (decision noise with the
+comparator's own noise and the trim array's thermal noise, and the ring's own frequency noise), five
+seeds of 2,000 intervals at each corner in each range, spread by at most 0.389%, 0.337% and 0.393% at tt,
+ss and ff in the 100 MHz range and 0.356%, 0.306% and 0.347% in the 25 MHz range, with no fall of LOCK
+(`make model_records` on 2026-12-25 at commit f188420; Real-number model of the loop, Records outside
+CI). They hold the dither row's 0.4%, by as little as 0.007% at ff; the 0.3% that the design aims at is
+not reached.
 
 ## Trim
 
