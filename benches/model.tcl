@@ -134,7 +134,13 @@ if {$mode eq "ring"} {
 foreach range $ranges {
   set loop::range $range
   set curve [loop::vco_staircase $code $levels]
-  set interval [loop::balance_swept $code $curve $estimate 0.015 16]
+  # the 25 MHz range has the same ramp and ramp time, so its sweep starts from the 100 MHz range's
+  # reading, 0.5% each side over 6 intervals, a finer step than the first sweep's 0.19%
+  if {$range} {
+    set interval [loop::balance_swept $code $curve [dict get $intervals 0] 0.005 6]
+  } else {
+    set interval [loop::balance_swept $code $curve $estimate 0.015 16]
+  }
   puts [format "%s MHz range: kit R %.3f kOhm at code %d, C %.4f pF, m 1: interval at balance %.4f R*C (%.3f ns; %.3f ns from the held voltages)" \
     [dict get $names $range] [expr {$ohms / 1e3}] $code [expr {$farads * 1e12}] [expr {$interval / ($ohms * $farads)}] \
     [expr {$interval * 1e9}] [expr {$estimate * 1e9}]]

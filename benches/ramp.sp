@@ -53,12 +53,12 @@ let guess = 160 + (held - reference) / ((early - late) / 100)
 setplot const
 let estimate = tran1.guess
 
-* seven halvings of 16 ns about the estimate leave 0.125 ns, a tenth of the spread between samples;
+* six halvings of 8 ns about the estimate leave 0.125 ns, a tenth of the spread between samples;
 * the estimate lies within 2 ns of the decision at every corner
-let low = estimate - 8
-let high = estimate + 8
+let low = estimate - 4
+let high = estimate + 4
 let step = 0
-while step < 7
+while step < 6
   let middle = (low + high) / 2
   let seconds = middle * 1e-9
   alterparam tramp = $&seconds

@@ -19,36 +19,11 @@ rvctrl vctrl vss 1k
 
 xvco vctrl pbias en range clk vddvco vss lintock_vco
 
-* clock pins of the logic
-xload1 clk vss vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xload2 clk vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xload3 clk vss vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xload4 clk vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
-xload5 clk vss vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
-xload6 clk vss vdd vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
-xload7 clk vss vdd vss vss vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
-xload8 clk vss vdd vss vss vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
-xload9 clk vss vdd vss vss vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
-xload10 clk vss vdd vss vss vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
-xload11 clk vss vdd vss vss vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
-xload12 clk vss vdd vss vss vdd vdd q12 sky130_fd_sc_hd__dfrtp_1
-xload13 clk vss vdd vss vss vdd vdd q13 sky130_fd_sc_hd__dfrtp_1
-xload14 clk vss vdd vss vss vdd vdd q14 sky130_fd_sc_hd__dfrtp_1
-xload15 clk vss vdd vss vss vdd vdd q15 sky130_fd_sc_hd__dfrtp_1
-xload16 clk vss vdd vss vss vdd vdd q16 sky130_fd_sc_hd__dfrtp_1
-xload17 clk vss vdd vss vss vdd vdd q17 sky130_fd_sc_hd__dfrtp_1
-xload18 clk vss vdd vss vss vdd vdd q18 sky130_fd_sc_hd__dfrtp_1
-xload19 clk vss vdd vss vss vdd vdd q19 sky130_fd_sc_hd__dfrtp_1
-xload20 clk vss vdd vss vss vdd vdd q20 sky130_fd_sc_hd__dfrtp_1
-xload21 clk vss vdd vss vss vdd vdd q21 sky130_fd_sc_hd__dfrtp_1
-xload22 clk vss vdd vss vss vdd vdd q22 sky130_fd_sc_hd__dfrtp_1
-xload23 clk vss vdd vss vss vdd vdd q23 sky130_fd_sc_hd__dfrtp_1
-xload24 clk vss vdd vss vss vdd vdd q24 sky130_fd_sc_hd__dfrtp_1
-xload25 clk vss vdd vss vss vdd vdd q25 sky130_fd_sc_hd__dfrtp_1
-xload26 clk vss vdd vss vss vdd vdd q26 sky130_fd_sc_hd__dfrtp_1
-xload27 clk vss vdd vss vss vdd vdd q27 sky130_fd_sc_hd__dfstp_1
-xload28 clk vss vdd vss vss vdd vdd q28 sky130_fd_sc_hd__dfstp_1
-xload29 clk vss vdd vss vss vdd vdd q29 sky130_fd_sc_hd__dfrtn_1
+* clock pins of the logic: the Liberty pin capacitance of its 29 flip-flops plus 50 fF of wiring, as in
+* the whole-loop benches. With the 29 flip-flops as kit transistors the deck took 162 s at tt against
+* 12 s, and CI runs it six times (three corners and a planted fault); the floor read 56.107 MHz against
+* 56.110 MHz
+cpins clk vss 51.8f
 cpin clk vss 50f
 
 .save v(clk) i(vddvco)

@@ -386,7 +386,8 @@ pump's up source and replica, and added the comparator's noise.
    * - C8
      - The sequencer waited 8 intervals in lock where the plan said 4.
      - low
-     - The loop bench takes 16 intervals in lock at 100 MHz for its own figures, then changes RANGE.
+     - The loop bench takes 8 intervals in lock at 100 MHz for its own figures (16 until CI's CPU time
+       called for fewer), then changes RANGE.
      - loop bench.
 
 The second change divides the ring's clock by four in place of the sliced stages (C1).

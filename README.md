@@ -94,7 +94,7 @@ long records with decision noise and its trim search with the ramp interval put 
 
 ## Layout
 
-lintock_core is drawn in Magic, 280.8 um by 193.8 um, from one Tcl script per cell on the kit's device
+lintock_core is drawn in Magic, 280.8 um by 197.8 um, from one Tcl script per cell on the kit's device
 procedures. The pump runs along the bottom and the reference, ramp and comparator sit in a row above
 it, wired through the channel between them in metal2 and metal3 with the supplies on metal3 rails and
 metal4 straps. It passes the kit's DRC in KLayout and Magic and matches its schematic in LVS.
@@ -106,7 +106,7 @@ metal4 straps. It passes the kit's DRC in KLayout and Magic and matches its sche
 | lintock_ref | 124.0 x 41.7 | mirror units in one row X C D O O D C X with dummies at the ends, cascodes and enable switches alike side by side |
 | lintock_ramp | 85.8 x 62.8 | C and Cref as two 22.14 um MIM units each, a common-centroid quad inside a ring of dummies; Mramp and Msample alike |
 | lintock_comp | 39.0 x 45.0 | input pair as a common-centroid quad with dummies, symmetric latch |
-| lintock_pump | 226.0 x 90.0 | sink and its diode alternating ABBAABBA with dummies, up source and replica alike, buffer pair and load side by side |
+| lintock_pump | 226.0 x 94.0 | sink and its diode alternating ABBAABBA with dummies, up source and replica as four slices each interleaved in one row between dummies, the pair left on with RANGE high at the centre; buffer pair and load side by side |
 
 VRAMP carries 28.8 fF of extracted capacitance beyond the MIM devices (1.44% of C) and VREFS
 25.1 fF, 0.18% of C apart against a budget of 0.2%. About 10 fF of VRAMP's figure is metal4 over

@@ -223,7 +223,7 @@ sign-off run named under Electrical characteristics.
 
 ![lintock_core](lintock_core.png)
 
-lintock_core (reference, ramp, comparator and pump) is drawn in Magic, 280.8 um by 193.8 um, and
+lintock_core (reference, ramp, comparator and pump) is drawn in Magic, 280.8 um by 197.8 um, and
 passes the kit's DRC and LVS. The mirror, the comparator's input pair and the ramp and reference
 capacitors are common-centroid with dummies. VRAMP carries 28.8 fF of extracted capacitance beyond
 the MIM devices (1.44% of C) and VREFS 25.1 fF. The trim array, the ring and the logic are not drawn.

@@ -34,7 +34,7 @@ The model bench runs in `signoff run` at tt, ss and ff, in both ranges. The mode
 at the typical code 18 and at the code that the process trims to (from the held-voltage interval at 1.8 V and 27 C and
 the trim procedure's design ratio), and lock_us is the longer of the two, to within 1% of the final
 frequency. agreement_pct compares the model's locked frequency with a transistor run of the whole loop
-at code 18 started at the model's VCTRL at lock with every bias line settled, averaged over 16 whole
+at code 18 started at the model's VCTRL at lock with every bias line settled, averaged over 8 whole
 intervals from the first reversal of the pump's direction, so that a start away from lock walks to the
 limit cycle first. The model's locked frequency follows its interval at balance, which comes from a
 transistor run, so agreement_pct checks the interval's reading and the model's lock arithmetic; the pump
