@@ -24,13 +24,13 @@ proc write {path lines} {
 # ring curve at the typical code
 foreach corner $corners {
   set log [slurp [file join $spec model $corner command.log]]
-  if {![regexp -line {^code 18: vco curve (.*)$} $log -> points]} { error "no curve of code 18 in the model run at $corner" }
+  if {![regexp -line {^code 18, 100 MHz: vco curve (.*)$} $log -> points]} { error "no curve of code 18 in the model run at $corner" }
   write [file join $work vco_$corner.dat] [lmap {level frequency} $points { list $level $frequency }]
 }
 
 # lock from discharge, model
 foreach corner $corners {
-  set record [split [string trim [slurp [file join $spec model $corner typical record.txt]]] "\n"]
+  set record [split [string trim [slurp [file join $spec model $corner typical_100 record.txt]]] "\n"]
   if {![regexp {^enable (\S+)$} [lindex $record 0] -> enable]} { error "the model record at $corner has no start" }
   set rows {}
   foreach line [lrange $record 2 end-1] {

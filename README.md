@@ -52,45 +52,73 @@ The datasheet (lintock datasheet, Electrical characteristics, in doc/) carries t
 trim procedure, the curves and the changes from the original; the two are the same table.
 
 The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone on
-2026-12-25 at commit 24323bc, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
+2026-12-25 at commit 4fe01fa, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
 high) and ff (1.98 V, 105 C, low). Every bench that holds lintock_core simulates its extraction by
-Magic (capacitance only), with the trim array and the ring as schematics: that source is "extracted
-core". "Schematic" benches hold only schematics, and "model" figures come from the real-number model,
-whose parameters are block runs on the extracted core at the same corner. Trim runs are at 1.8 V and
-27 C at each process corner, the loop runs the typical code 18 at every corner, and the trimmed-die
-runs run the code that the slow and fast dies trim to, at their own corner.
+Magic (capacitance only), with the trim array, the ring and the divider as schematics: that source is
+"extracted core". "Schematic" benches hold only schematics, and "model" figures come from the real-number
+model, whose parameters are block runs on the extracted core at the same corner and range. Trim runs are
+at 1.8 V and 27 C at each process corner, the loop runs the typical code 18 at every corner, and the
+trimmed-die runs run the code that the slow and fast dies trim to, at their own corner. The 25 MHz
+figures come from the same loop run after a change of RANGE from a lock in the 100 MHz range, and from
+the tail of the trim run at the trimmed code.
+
+**100 MHz range**
 
 | Parameter | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.85, 18.08 | 99.98, 28.14 | 99.50, 3.04 |
-| clock at the typical code 18 (MHz) | 99 to 101 | extracted core | 99.85 | 81.10 | 125.32 |
-| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97210 | 0.97523 (+0.32%) | 0.96731 (-0.49%) |
-| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.084 | 0.075 | 0.083 |
+| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.83, 18.08 | 100.01, 28.14 | 99.50, 3.04 |
+| clock at the typical code 18 (MHz) | 99 to 101 at tt | extracted core | 99.83 | 81.09 | 125.33 |
+| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97187 | 0.97516 (+0.34%) | 0.96741 (-0.46%) |
+| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.036 | 0.054 | 0.030 |
 | LOCK raised in the whole-loop run | 1 | extracted core | 1 | 1 | 1 |
-| ring floor, VCTRL at VSS (MHz) | 30 to 80 | schematic | 55.80 | 43.66 | 62.97 |
-| lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 162.2 | 251.8 (code 28) | 187.0 (code 3) |
-| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.023 | 0.109 | 0.049 |
-| untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.13% | | |
-| supply current in lock, logic as kit transistors (mA) | at most 0.8 | extracted core | 0.196 | | |
-| start-up to the end of the first up step (us) | at most 2 | extracted core | 0.43 | 0.59 | 0.37 |
-| pump buffer phase margin (deg) | at least 60 | schematic | 77.5 | 79.0 | 75.3 |
-| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.88, 0.469, 1 | 3, 94.97, 0.482, 1 |
-| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.44 to 102.70 | | |
-| core's ramp interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0296 | 1.0224 | 1.0320 |
+| ring floor, VCTRL at VSS (MHz) | 30 to 80 | schematic | 56.11 | 45.80 | 61.46 |
+| lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 163.5 | 253.9 (code 28) | 191.5 (code 3) |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.061 | 0.046 | 0.053 |
+| untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.24% | | |
+| supply current in lock, logic as kit transistors (mA) | at most 0.8 | extracted core | 0.212 | | |
+| start-up to the end of the first up step (us) | at most 2 | extracted core | 0.69 | 0.88 | 0.61 |
+| pump buffer phase margin (deg) | at least 60 | schematic | 78.3 | 79.7 | 76.3 |
+| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.87, 0.441, 1 | 3, 95.00, 0.507, 1 |
+| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.43 to 102.72 | | |
+| core's ramp interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0281 | 1.0246 | 1.0269 |
 | logic bench failures, reset test unknown outputs | 0, 0 | RTL in Icarus | 0, 0 | | |
-| logic flow: violations, worst slack slow and fast at 2.9 ns with 5% derate (ns) | 0, at least 0 | stock OpenROAD flow | 0, 0.264, 0.210 | | |
+| logic flow: violations, worst slack slow and fast at 2.9 ns with 5% derate (ns) | 0, at least 0 | stock OpenROAD flow | 0, 0.130, 0.207 | | |
+
+**25 MHz range** (the project's own rows, from the issue that built the range)
+
+| Parameter | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| frequency at the code the 100 MHz trim chose (MHz) | 24.75 to 25.25 | extracted core | 24.959 | 24.998 | 24.870 |
+| loop residual f·R·C/4 at code 18, change from tt | within ±1.5% | extracted core | 0.97195 | 0.97502 (+0.32%) | 0.96604 (-0.61%) |
+| residual against the 100 MHz range's at the same corner (%) | within 0.5 | extracted core | 0.008 | 0.015 | 0.141 |
+| VCTRL in lock against the 100 MHz range's (mV) | within 20 | extracted core | 0.024 | 0.068 | 1.038 |
+| dither (%) | at most 0.4 | extracted core | 0.056 | 0.023 | 0.034 |
+| LOCK raised after the change of RANGE | 1 | extracted core | 1 | 1 | 1 |
+| intervals to LOCK again after a change of RANGE, to 25 MHz and back | at most 40 | extracted core | 36, 11 | 11, 11 | 9, 9 |
+| 4·f25 against f100, VCTRL 0.15 V to 0.7 V (%) | within 1 | schematic | 0.013 | 0.009 | 0.005 |
+| ring floor, VCTRL at VSS (MHz) | 7.5 to 20 | schematic | 14.03 | 11.45 | 15.36 |
+| lock from a discharged pump capacitor (us) | at most 500 | model | 259.3 | 400.0 (code 28) | 302.4 (code 3) |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.005 | 0.002 | 0.122 |
+| divider: output period over input period, on a 330 MHz and a 40 MHz clock | 3.999 to 4.001 | schematic | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0004 |
+| divider: narrowest CLK pulse after a change of RANGE, share of the input's half period | at least 0.8 | schematic | 0.991 | 0.976 | 0.992 |
+| supply current in lock (mA) | at most 0.8 at tt | extracted core, `make idd25` at commit b3c2704, outside CI | 0.168 | | |
 
 Every row of the specification is met at the corners of CI except the stretch row, which gates
-nothing and misses at 105 C because the resistor's temperature coefficient is not compensated.
+nothing and misses at 105 C because the resistor's temperature coefficient is not compensated. The
+relock into the 25 MHz range at tt takes 36 intervals of the 40 allowed: with LOCK low the full step
+leaves one of the loop's two levels almost on the comparator's balance, whose decisions there break
+the run of eight alternations that LOCK needs. The design aims at dither of 0.3% under the whole noise
+estimate and reaches 0.389% at worst in the model's records (Real-number model of the loop).
 
 EN must be held low until VDD has reached 1.62 V, as the datasheet states; a power-on clear is later
-work. The second, 25 MHz range is later work too and stays in signoff/pending.
+work, as are supply steps and the drawing of the ring, the divider and the trim array.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors)
-are run by `make crossings` outside CI. Every block meets its row there, and the loop locks at the
-typical code with the passives against the transistors (Crossings of the ranges, in doc/). The model's
-long records with decision noise and its trim search with the ramp interval put off by 5% are run by
-`make model_records` and `make model_trim` (Real-number model of the loop, in doc/).
+are run by `make crossings` outside CI. Every block meets its row there. The loop locks in both ranges
+at the typical code at ff_rc_high, but at ss_rc_low (137 MHz, 1.62 V, -40 C) it never raises LOCK; that
+case stands in signoff/pending (Crossings of the ranges, in doc/). The model's long records with noise
+and its trim search with the ramp interval put off by 5% are run by `make model_records` and
+`make model_trim` (Real-number model of the loop, in doc/).
 
 ## Layout
 
@@ -170,37 +198,46 @@ From the project's root:
 
 ## Bench run times
 
-`.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 24323bc took 26.2 minutes on
-8 cores and 143.8 core-minutes of CPU time in all (user 8,568 s, system 58 s, from /usr/bin/time). The
-table gives each bench's runs in the `signoff run` of that CI run. One run's time is read from the first
-and last files that the run wrote; every simulation runs on one thread, so the sum stands for the
-bench's CPU time, except the flow's, which uses two threads and took 79 s of CPU when timed alone.
-A repeat on a clean clone at commit 8c64063, after a small refactor of the curve reading, gave every
-figure of the table unchanged and took 31.8 minutes and 160.0 core-minutes (user 9,529 s, system
-65 s); CPU time between identical runs on this machine has spread by this much before.
+`.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 4fe01fa took 25.0 minutes on
+8 cores and 173.8 core-minutes of CPU time in all (user 10,389 s, system 36 s, from /usr/bin/time),
+inside the budget of 180 that lets it land on a 2-core machine within CI's 120 minutes, with 6.2
+core-minutes to spare. CPU time between identical runs on this machine has spread by about 10% before
+(143.8 and 160.0 core-minutes for one commit), so the margin is thin. The table gives each bench's runs
+in the `signoff run` of that CI run. One run's time is read from the first and last files that the run
+wrote; every simulation runs on one thread, so the sum stands for the bench's CPU time, except the
+flow's, which uses two threads.
 
 | Bench | What one run does | Runs | Time of one run | Sum (min) |
 |---|---|---|---|---|
-| ramp | deck, 10-step bisection with mismatch | 50 samples at tt | 41 to 50 s | 37.8 |
-| loop | Tcl command: passives, ramp at balance, VCO curve, whole loop from a settled start, 48 intervals (36 at the four stretch points) | tt, ss, ff and four supply and temperature points at tt | 3.4 to 4.7 min | 27.3 |
-| trim | Tcl command: two whole-loop runs of 48 intervals, the first read by the trim procedure | tt, ss, ff at 1.8 V and 27 C | 8.4 to 9.3 min | 26.5 |
-| model | Tcl command: block runs, a swept whole-loop run, the model twice, and a transistor run for agreement | tt, ss, ff | 4.9 to 5.6 min | 15.6 |
-| extreme | Tcl command: one whole-loop run of 56 intervals at the trimmed code | ss, ff | 5.3 to 5.8 min | 11.1 |
-| idd | Tcl command: 14 intervals with the logic as transistor-level kit cells | tt | 11.0 min | 11.0 |
-| core (lintock_core) | deck, 12-step bisection | tt, ss, ff | 47 to 49 s | 2.4 |
-| vco | deck | tt, ss, ff | 41 to 47 s | 2.2 |
-| startup | deck, 2.2 us from discharge | tt, ss, ff | 26 to 33 s | 1.5 |
-| flow | stock OpenROAD flow and OpenSTA at two corners | once | 1.2 min | 1.2 |
-| logic | Icarus reset test and self-checking bench | once | under 1 s | 0.0 |
+| loop | Tcl command: passives, ramp at balance, VCO curve, whole loop from a settled start: 8 intervals in lock, a change to the 25 MHz range, LOCK again and 8 intervals there, a change back and LOCK (at the four stretch points 8 intervals in lock in the 100 MHz range only) | tt, ss, ff and four supply and temperature points at tt | 3.2 to 13.2 min | 47.2 |
+| model | Tcl command: in each range a VCO staircase, a swept whole-loop run, the model at code 18 and at the trimmed code, and a transistor run for agreement | tt, ss, ff | 12.2 to 14.9 min | 40.5 |
+| trim | Tcl command: a whole-loop run read by the trim procedure, then one at the chosen code with a 25 MHz tail, read again by the confirm stage | tt, ss, ff at 1.8 V and 27 C | 10.8 to 15.3 min | 38.0 |
+| ramp | deck, estimate and 6-step bisection with mismatch | 50 samples at tt | 18 to 23 s | 17.2 |
+| extreme | Tcl command: one whole-loop run at the trimmed code, 8 intervals in lock | ss, ff | 3.4 to 4.3 min | 7.7 |
+| idd | Tcl command: 6 intervals with the logic as transistor-level kit cells | tt | 7.5 min | 7.5 |
+| ring | deck, both ranges at five VCTRL levels | tt, ss, ff | 50 to 53 s | 2.6 |
+| startup | deck, 2.2 us from discharge | tt, ss, ff | 41 to 55 s | 2.4 |
+| core (lintock_core) | deck, 12-step bisection | tt, ss, ff | 47 to 50 s | 2.4 |
+| divider | deck, two dividers on 330 MHz and 40 MHz clocks, RANGE up and down | tt, ss, ff | 45 to 46 s | 2.3 |
+| flow | stock OpenROAD flow and OpenSTA at two corners | once | 1.3 min | 1.3 |
+| vco | deck, floor in both ranges | tt, ss, ff | 11 to 12 s | 0.6 |
+| logic | Icarus reset test and self-checking bench | once | 2 s | 0.0 |
 | pumpbuf | deck, AC | tt, ss, ff | under 1 s | 0.0 |
-| benches in all | | | | 136.6 |
+| benches in all | | | | 169.7 |
 
-The rest of the 143.8 core-minutes is the build (netlists, layout, Verilator, synthesis), DRC, LVS and
-extraction, and the planted faults: lintock's two took 93 s of wall time (the vco bench at three
-corners and the logic bench) and lintock_core's two 56 s (a layout build, LVS and the core bench at
-three corners).
+The rest is the build (netlists, layout, Verilator, synthesis), DRC, LVS and extraction, and the
+planted faults (lintock's: the vco bench at three corners and the logic bench; lintock_core's: a layout
+build, LVS and the core bench at three corners).
 
-The whole-loop benches load CLK with the Liberty pin capacitance of the logic's 22 clock pins plus
-50 fF, because transistor-level flip-flops as that load made a run seven times slower. The vco bench
-keeps the transistor-level flip-flops. The extracted core makes a whole-loop run about 1.5 times slower
+Three changes brought CI from 243.6 core-minutes (commit b3c2704, first run with the 25 MHz range and
+the divider of 66 transistors, while other runs shared the machine) under the budget: 8 whole intervals
+in lock where 16 were taken in the loop, trim and model benches; the 25 MHz balance sweep of the model
+bench started from the 100 MHz reading, 6 intervals instead of 16; and the vco bench's clock load as
+capacitance, with shorter idd and ramp searches. The divider of 66 transistors in place of six kit cells
+(122) had made a whole-loop run 1.37 times faster (59.3 s against 81.3 s of CPU for 1.5 us at tt).
+
+The whole-loop benches and the vco bench load CLK with the Liberty pin capacitance of the logic's 29
+clock pins plus 50 fF, because transistor-level flip-flops as that load made a whole-loop run seven
+times slower and the vco deck 14 times slower (162 s against 12 s at tt, with the floor 56.107 MHz
+against 56.110 MHz). The extracted core makes a whole-loop run about 1.5 times slower
 than the schematic did.
