@@ -357,7 +357,8 @@ pump's up source and replica, and added the comparator's noise.
      - The 25 MHz runs cost about three times the plan's estimate, since the time step follows
        simulated time.
      - medium
-     - The measures of P5, and a divider of few devices (D1).
+     - The measures of P5, a divider of few devices (D1), and 8 whole intervals in lock where 16
+       were taken.
      - the README's table of CPU time.
    * - C4
      - The ring's own frequency noise, mostly flicker of its L = 0.5 um bias mirrors, is larger than
@@ -409,7 +410,8 @@ The second change divides the ring's clock by four in place of the sliced stages
        of the loop deck at tt took 59.3 s of CPU with it, 81.3 s with the kit cells and 40.0 s with
        the ring's clock wired straight to CLK, run side by side on this machine.
      - divider bench (ratio in both ranges, no runt pulse at a change of RANGE); the README's table
-       of CPU time.
+       of CPU time: CI on a clean clone at commit 4fe01fa took 173.8 core-minutes, after the further
+       cuts that the README lists.
    * - D2
      - VCTRL's shift between ranges, 0.04 mV, was refused as a figure not in mV.
      - medium
