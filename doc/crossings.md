@@ -73,3 +73,22 @@ its extreme, on the drawn core").
 
 A run on the schematics before the core was drawn (commit 01d7230) locked both passive crossings at
 136.08 MHz (frc 0.95063) and 74.10 MHz (frc 0.96578).
+
+## Trim with the ramp interval put off by 5%
+
+`make trim_mismatch` runs the trim bench at 1.8 V and 27 C with the ramp interval put about 5% long at
+ss and 5% short at ff by a diode copy on VREF or a mirror copy on the ramp current, on the extracted
+core, in both ranges.
+
+| Die | Commit | Interval error | Code 18 runs at (MHz) | Fractional code | Code kept | 100 MHz range (MHz) | 25 MHz range (MHz) |
+|---|---|---|---|---|---|---|---|
+| ff, interval short | b3c2704 | -4.98% | 138.96 | -0.66 (below the range) | 0 | 100.46 | 25.11 |
+| ss, interval long | 5e16399 | +5.89% | 74.39 | 30.26 | 30 | 99.61 | 24.90 |
+
+The fast die needs a code below 0 and runs at code 0, 0.46% fast in the 100 MHz range and 0.44% fast in
+the 25 MHz range, inside the ±1% window. The slow die trims to code 30 and runs 0.39% slow in the 100 MHz range and
+0.41% slow in the 25 MHz range. Its first two runs did not finish: at commit b3c2704 the run at code 18
+had 48 intervals, and its preset from the ramp at balance put VCTRL 15 mV under the loop's balance, so
+the loop spent 45 intervals climbing and never raised LOCK; with 96 intervals for these two runs the
+next try ran past the 30-minute time-out while CI shared the machine. The third, run alone at commit
+5e16399 with 8 intervals in lock, finished.
