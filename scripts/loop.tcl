@@ -451,8 +451,9 @@ proc loop::whole_at {name code intervals args} {
   return [whole $name $code $preset $intervals $expected {*}$args]
 }
 
-# the loop at a code from a settled start near lock, ended 8 whole intervals after LOCK; short keeps
-# the run in the 100 MHz range
+# the loop at a code from a settled start near lock, in the range that loop::range sets, ended 8 whole
+# intervals after LOCK. short picks the sequencer's plan 4, which since both were cut to 8 intervals ends
+# as plan 0 does
 proc loop::lock_at {name code intervals {short 0}} {
   set plan [expr {$loop::range ? 3 : ($short ? 4 : 0)}]
   return [locked [whole_at $name $code $intervals -settled 1 -plan $plan] 8]
