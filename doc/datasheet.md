@@ -138,7 +138,7 @@ the tail of the trim run at the trimmed code.
 | lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 163.5 | 253.9 (code 28) | 191.5 (code 3) |
 | locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.061 | 0.046 | 0.053 |
 | untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.24% | | |
-| supply current in lock, logic as kit transistors (mA) | at most 0.8 | extracted core | 0.212 | | |
+| supply current in lock (mA) | at most 0.8 | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share | 0.212 | | |
 | start-up to the end of the first up step (us) | at most 2 | extracted core | 0.69 | 0.88 | 0.61 |
 | pump buffer phase margin (deg) | at least 60 | schematic | 78.3 | 79.7 | 76.3 |
 | trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.87, 0.441, 1 | 3, 95.00, 0.507, 1 |
@@ -164,7 +164,7 @@ the tail of the trim run at the trimmed code.
 | locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.005 | 0.002 | 0.122 |
 | divider: output period over input period, on a 330 MHz and a 40 MHz clock | 3.999 to 4.001 | schematic | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0004 |
 | divider: narrowest CLK pulse after a change of RANGE, share of the input's half period | at least 0.8 | schematic | 0.991 | 0.976 | 0.992 |
-| supply current in lock (mA) | at most 0.8 at tt | extracted core, `make idd25` at commit b3c2704, outside CI | 0.168 | | |
+| supply current in lock (mA) | at most 0.8 at tt | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share; `make idd25` at commit b3c2704, outside CI | 0.168 | | |
 
 Every row of the specification is met at the corners of CI except the stretch row, which gates
 nothing and misses at 105 C because the resistor's temperature coefficient is not compensated. The
