@@ -411,7 +411,9 @@ The second change divides the ring's clock by four in place of the sliced stages
        the ring's clock wired straight to CLK, run side by side on this machine.
      - divider bench (ratio in both ranges, no runt pulse at a change of RANGE); the README's table
        of CPU time: CI on a clean clone at commit 4fe01fa took 173.8 core-minutes, after the further
-       cuts that the README lists.
+       cuts that the README lists. At commit b84ee6a, on a machine whose 2.0 GHz cores ran the
+       benches 1.5 to 3.5 times as long, CI took 394.4 core-minutes, over the budget, which is open
+       again.
    * - D2
      - VCTRL's shift between ranges, 0.04 mV, was refused as a figure not in mV.
      - medium

@@ -52,7 +52,7 @@ The datasheet (lintock datasheet, Electrical characteristics, in doc/) carries t
 trim procedure, the curves and the changes from the original; the two are the same table.
 
 The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone on
-2026-12-25 at commit 4fe01fa, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
+2026-12-26 at commit b84ee6a, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
 high) and ff (1.98 V, 105 C, low). Every bench that holds lintock_core simulates its extraction by
 Magic (capacitance only), with the trim array, the ring and the divider as schematics: that source is
 "extracted core". "Schematic" benches hold only schematics, and "model" figures come from the real-number
@@ -66,20 +66,20 @@ the tail of the trim run at the trimmed code.
 
 | Parameter | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.83, 18.08 | 100.01, 28.14 | 99.50, 3.04 |
-| clock at the typical code 18 (MHz) | 99 to 101 at tt | extracted core | 99.83 | 81.09 | 125.33 |
-| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97187 | 0.97516 (+0.34%) | 0.96741 (-0.46%) |
-| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.036 | 0.054 | 0.030 |
+| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.82, 18.08 | 100.02, 28.14 | 99.47, 3.06 |
+| clock at the typical code 18 (MHz) | 99 to 101 at tt | extracted core | 99.82 | 81.09 | 125.24 |
+| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97181 | 0.97518 (+0.35%) | 0.96669 (-0.53%) |
+| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.052 | 0.053 | 0.092 |
 | LOCK raised in the whole-loop run | 1 | extracted core | 1 | 1 | 1 |
 | ring floor, VCTRL at VSS (MHz) | 30 to 80 | schematic | 56.11 | 45.80 | 61.46 |
 | lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 163.5 | 253.9 (code 28) | 191.5 (code 3) |
-| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.061 | 0.046 | 0.053 |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.055 | 0.003 | 0.071 |
 | untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.24% | | |
 | supply current in lock (mA) | at most 0.8 | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share | 0.212 | | |
 | start-up to the end of the first up step (us) | at most 2 | extracted core | 0.69 | 0.88 | 0.61 |
 | pump buffer phase margin (deg) | at least 60 | schematic | 78.3 | 79.7 | 76.3 |
-| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.87, 0.441, 1 | 3, 95.00, 0.507, 1 |
-| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.43 to 102.72 | | |
+| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.86, 0.441, 1 | 3, 94.95, 0.507, 1 |
+| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.41 to 102.71 | | |
 | core's ramp interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0281 | 1.0246 | 1.0269 |
 | logic bench failures, reset test unknown outputs | 0, 0 | RTL in Icarus | 0, 0 | | |
 | logic flow: violations, worst slack slow and fast at 2.9 ns with 5% derate (ns) | 0, at least 0 | stock OpenROAD flow | 0, 0.130, 0.207 | | |
@@ -88,26 +88,28 @@ the tail of the trim run at the trimmed code.
 
 | Parameter | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| frequency at the code the 100 MHz trim chose (MHz) | 24.75 to 25.25 | extracted core | 24.959 | 24.998 | 24.870 |
-| loop residual f·R·C/4 at code 18, change from tt | within ±1.5% | extracted core | 0.97195 | 0.97502 (+0.32%) | 0.96604 (-0.61%) |
-| residual against the 100 MHz range's at the same corner (%) | within 0.5 | extracted core | 0.008 | 0.015 | 0.141 |
-| VCTRL in lock against the 100 MHz range's (mV) | within 20 | extracted core | 0.024 | 0.068 | 1.038 |
-| dither (%) | at most 0.4 | extracted core | 0.056 | 0.023 | 0.034 |
+| frequency at the code the 100 MHz trim chose (MHz) | 24.75 to 25.25 | extracted core | 24.955 | 24.998 | 24.861 |
+| loop residual f·R·C/4 at code 18, change from tt | within ±1.5% | extracted core | 0.97181 | 0.97536 (+0.37%) | 0.96559 (-0.64%) |
+| residual against the 100 MHz range's at the same corner (%) | within 0.5 | extracted core | 0.001 | 0.019 | 0.114 |
+| VCTRL in lock against the 100 MHz range's (mV) | within 20 | extracted core | 0.035 | 0.171 | 0.922 |
+| dither (%) | at most 0.4 | extracted core | 0.059 | 0.061 | 0.029 |
 | LOCK raised after the change of RANGE | 1 | extracted core | 1 | 1 | 1 |
-| intervals to LOCK again after a change of RANGE, to 25 MHz and back | at most 40 | extracted core | 36, 11 | 11, 11 | 9, 9 |
+| intervals to LOCK again after a change of RANGE, to 25 MHz and back | at most 40 | extracted core | 18, 9 | 14, 14 | 25, 16 |
 | 4·f25 against f100, VCTRL 0.15 V to 0.7 V (%) | within 1 | schematic | 0.013 | 0.009 | 0.005 |
 | ring floor, VCTRL at VSS (MHz) | 7.5 to 20 | schematic | 14.03 | 11.45 | 15.36 |
-| lock from a discharged pump capacitor (us) | at most 500 | model | 259.3 | 400.0 (code 28) | 302.4 (code 3) |
-| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.005 | 0.002 | 0.122 |
+| lock from a discharged pump capacitor (us) | at most 500 | model | 259.0 | 400.0 (code 28) | 301.7 (code 3) |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.059 | 0.018 | 0.002 |
 | divider: output period over input period, on a 330 MHz and a 40 MHz clock | 3.999 to 4.001 | schematic | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0004 |
 | divider: narrowest CLK pulse after a change of RANGE, share of the input's half period | at least 0.8 | schematic | 0.991 | 0.976 | 0.992 |
 | supply current in lock (mA) | at most 0.8 at tt | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share; `make idd25` at commit b3c2704, outside CI | 0.168 | | |
 
 Every row of the specification is met at the corners of CI except the stretch row, which gates
 nothing and misses at 105 C because the resistor's temperature coefficient is not compensated. The
-relock into the 25 MHz range at tt takes 36 intervals of the 40 allowed: with LOCK low the full step
-leaves one of the loop's two levels almost on the comparator's balance, whose decisions there break
-the run of eight alternations that LOCK needs. The design aims at dither of 0.3% under the whole noise
+relock into the 25 MHz range takes 18, 14 and 25 intervals of the 40 allowed at tt, ss and ff. The
+count turns on small differences: at commit 4fe01fa, before the whole-loop decks ran at SPICE's
+default trtol, the same run at tt took 36, because with LOCK low the full step leaves one of the loop's
+two levels almost on the comparator's balance, whose decisions there break the run of eight
+alternations that LOCK needs. The design aims at dither of 0.3% under the whole noise
 estimate and reaches 0.389% at worst in the model's records (Real-number model of the loop).
 
 EN must be held low until VDD has reached 1.62 V, as the datasheet states; a power-on clear is later
@@ -198,39 +200,52 @@ From the project's root:
 
 ## Bench run times
 
-`.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 4fe01fa took 25.0 minutes on
-8 cores and 173.8 core-minutes of CPU time in all (user 10,389 s, system 36 s, from /usr/bin/time),
-inside the budget of 180 that lets it land on a 2-core machine within CI's 120 minutes, with 6.2
-core-minutes to spare. CPU time between identical runs on this machine has spread by about 10% before
-(143.8 and 160.0 core-minutes for one commit), so the margin is thin. The table gives each bench's runs
-in the `signoff run` of that CI run. One run's time is read from the first and last files that the run
-wrote; every simulation runs on one thread, so the sum stands for the bench's CPU time, except the
-flow's, which uses two threads.
+`.ci/run` on a clean clone with an empty HOME on 2026-12-26 at commit b84ee6a took 60.0 minutes on
+8 cores and 394.4 core-minutes of CPU time in all (user 23,542 s, system 120 s, from /usr/bin/time).
+That is over twice the budget of 180 core-minutes that lets CI land on a 2-core machine within CI's
+120 minutes: a 2-core machine would need about 200 minutes for it (an estimate from the CPU time; no
+2-core machine ran it). The budget is not met.
 
-| Bench | What one run does | Runs | Time of one run | Sum (min) |
-|---|---|---|---|---|
-| loop | Tcl command: passives, ramp at balance, VCO curve, whole loop from a settled start: 8 intervals in lock, a change to the 25 MHz range, LOCK again and 8 intervals there, a change back and LOCK (at the four stretch points 8 intervals in lock in the 100 MHz range only) | tt, ss, ff and four supply and temperature points at tt | 3.2 to 13.2 min | 47.2 |
-| model | Tcl command: in each range a VCO staircase, a swept whole-loop run, the model at code 18 and at the trimmed code, and a transistor run for agreement | tt, ss, ff | 12.2 to 14.9 min | 40.5 |
-| trim | Tcl command: a whole-loop run read by the trim procedure, then one at the chosen code with a 25 MHz tail, read again by the confirm stage | tt, ss, ff at 1.8 V and 27 C | 10.8 to 15.3 min | 38.0 |
-| ramp | deck, estimate and 6-step bisection with mismatch | 50 samples at tt | 18 to 23 s | 17.2 |
-| extreme | Tcl command: one whole-loop run at the trimmed code, 8 intervals in lock | ss, ff | 3.4 to 4.3 min | 7.7 |
-| idd | Tcl command: 6 intervals with the logic as transistor-level kit cells | tt | 7.5 min | 7.5 |
-| ring | deck, both ranges at five VCTRL levels | tt, ss, ff | 50 to 53 s | 2.6 |
-| startup | deck, 2.2 us from discharge | tt, ss, ff | 41 to 55 s | 2.4 |
-| core (lintock_core) | deck, 12-step bisection | tt, ss, ff | 47 to 50 s | 2.4 |
-| divider | deck, two dividers on 330 MHz and 40 MHz clocks, RANGE up and down | tt, ss, ff | 45 to 46 s | 2.3 |
-| flow | stock OpenROAD flow and OpenSTA at two corners | once | 1.3 min | 1.3 |
-| vco | deck, floor in both ranges | tt, ss, ff | 11 to 12 s | 0.6 |
-| logic | Icarus reset test and self-checking bench | once | 2 s | 0.0 |
-| pumpbuf | deck, AC | tt, ss, ff | under 1 s | 0.0 |
-| benches in all | | | | 169.7 |
+That run's machine has 8 cores of an Intel Xeon at 2.0 GHz (a virtual machine), on which the benches
+ran 1.5 to 3.5 times as long as in the CI run at commit 4fe01fa (the table below), which took 173.8
+core-minutes and 25.0 minutes on 8 cores. On a machine with 2.0 GHz cores CI at
+commit 45560f6 failed: signoff stopped the loop, trim and model runs at tt at its default time-out of 30
+minutes. Two changes followed. The whole-loop decks run at SPICE's default trtol of 7, where ngspice had
+cut it to 1 for the logic's d_cosim devices: over 3 us of the loop at tt this took 23% fewer iterations
+and moved the intervals in lock by under 0.01%. And the loop, trim, model, idd and extreme benches name
+their own time-outs in signoff/lintock.toml. Bringing CI under the budget on this machine needs more
+than half of its work cut, which is open.
+
+The table gives each bench's runs in the `signoff run` of the CI run at b84ee6a, with the sums of the
+run at 4fe01fa beside them. One run's time is read from the first and last files that the run wrote;
+every simulation runs on one thread, so the sum stands for the bench's CPU time, except the flow's,
+which uses two threads.
+
+| Bench | What one run does | Runs | Time of one run | Sum (min) | Sum at 4fe01fa (min) |
+|---|---|---|---|---|---|
+| loop | Tcl command: passives, ramp at balance, VCO curve, whole loop from a settled start: 8 intervals in lock, a change to the 25 MHz range, LOCK again and 8 intervals there, a change back and LOCK (at the four stretch points 8 intervals in lock in the 100 MHz range only) | tt, ss, ff and four supply and temperature points at tt | 9.0 to 25.4 min | 106.6 | 47.2 |
+| model | Tcl command: in each range a VCO staircase, a swept whole-loop run, the model at code 18 and at the trimmed code, and a transistor run for agreement | tt, ss, ff | 24.3 to 33.3 min | 89.7 | 40.5 |
+| trim | Tcl command: a whole-loop run read by the trim procedure, then one at the chosen code with a 25 MHz tail, read again by the confirm stage | tt, ss, ff at 1.8 V and 27 C | 17.0 to 30.8 min | 70.3 | 38.0 |
+| ramp | deck, estimate and 6-step bisection with mismatch | 50 samples at tt | 38 to 67 s | 42.6 | 17.2 |
+| idd | Tcl command: 6 intervals with the logic as transistor-level kit cells | tt | 25.5 min | 25.5 | 7.5 |
+| extreme | Tcl command: one whole-loop run at the trimmed code, 8 intervals in lock | ss, ff | 10.1 to 11.1 min | 21.2 | 7.7 |
+| ring | deck, both ranges at five VCTRL levels | tt, ss, ff | 2.9 to 3.3 min | 9.1 | 2.6 |
+| startup | deck, 2.2 us from discharge | tt, ss, ff | 1.9 to 2.9 min | 7.2 | 2.4 |
+| divider | deck, two dividers on 330 MHz and 40 MHz clocks, RANGE up and down | tt, ss, ff | 2.0 to 2.2 min | 6.4 | 2.3 |
+| core (lintock_core) | deck, 12-step bisection | tt, ss, ff | 1.4 to 1.6 min | 4.5 | 2.4 |
+| flow | stock OpenROAD flow and OpenSTA at two corners | once | 3.4 min | 3.4 | 1.3 |
+| vco | deck, floor in both ranges | tt, ss, ff | 19 s | 0.9 | 0.6 |
+| logic | Icarus reset test and self-checking bench | once | 4 s | 0.1 | 0.0 |
+| pumpbuf | deck, AC | tt, ss, ff | under 1 s | 0.0 | 0.0 |
+| benches in all | | | | 387.5 | 169.7 |
 
 The rest is the build (netlists, layout, Verilator, synthesis), DRC, LVS and extraction, and the
 planted faults (lintock's: the vco bench at three corners and the logic bench; lintock_core's: a layout
 build, LVS and the core bench at three corners).
 
-Three changes brought CI from 243.6 core-minutes (commit b3c2704, first run with the 25 MHz range and
-the divider of 66 transistors, while other runs shared the machine) under the budget: 8 whole intervals
+On the machine of the run at 4fe01fa, three changes brought CI from 243.6 core-minutes (commit
+b3c2704, first run with the 25 MHz range and the divider of 66 transistors, while other runs shared the
+machine) under the budget: 8 whole intervals
 in lock where 16 were taken in the loop, trim and model benches; the 25 MHz balance sweep of the model
 bench started from the 100 MHz reading, 6 intervals instead of 16; and the vco bench's clock load as
 capacitance, with shorter idd and ramp searches. The divider of 66 transistors in place of six kit cells

@@ -115,7 +115,7 @@ it back.
 ## Electrical characteristics
 
 The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone on
-2026-12-25 at commit 4fe01fa, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
+2026-12-26 at commit b84ee6a, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistor and capacitor
 high) and ff (1.98 V, 105 C, low). Every bench that holds lintock_core simulates its extraction by
 Magic (capacitance only), with the trim array, the ring and the divider as schematics: that source is
 "extracted core". "Schematic" benches hold only schematics, and "model" figures come from the real-number
@@ -129,20 +129,20 @@ the tail of the trim run at the trimmed code.
 
 | Parameter | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.83, 18.08 | 100.01, 28.14 | 99.50, 3.04 |
-| clock at the typical code 18 (MHz) | 99 to 101 at tt | extracted core | 99.83 | 81.09 | 125.33 |
-| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97187 | 0.97516 (+0.34%) | 0.96741 (-0.46%) |
-| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.036 | 0.054 | 0.030 |
+| frequency after trim (MHz), fractional code | 99 to 101 | extracted core | 99.82, 18.08 | 100.02, 28.14 | 99.47, 3.06 |
+| clock at the typical code 18 (MHz) | 99 to 101 at tt | extracted core | 99.82 | 81.09 | 125.24 |
+| loop residual f·R·C/16 at code 18, change from tt | within ±1.5% | extracted core | 0.97181 | 0.97518 (+0.35%) | 0.96669 (-0.53%) |
+| dither, peak-to-peak spread of the per-interval frequency in lock (%) | at most 0.4 | extracted core | 0.052 | 0.053 | 0.092 |
 | LOCK raised in the whole-loop run | 1 | extracted core | 1 | 1 | 1 |
 | ring floor, VCTRL at VSS (MHz) | 30 to 80 | schematic | 56.11 | 45.80 | 61.46 |
 | lock from a discharged pump capacitor, longer of code 18 and the trimmed code (us) | at most 500 | model | 163.5 | 253.9 (code 28) | 191.5 (code 3) |
-| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.061 | 0.046 | 0.053 |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.055 | 0.003 | 0.071 |
 | untrimmed ramp interval mismatch, sigma/mean over 50 samples | at most 1.667% | extracted core | 1.24% | | |
 | supply current in lock (mA) | at most 0.8 | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share | 0.212 | | |
 | start-up to the end of the first up step (us) | at most 2 | extracted core | 0.69 | 0.88 | 0.61 |
 | pump buffer phase margin (deg) | at least 60 | schematic | 78.3 | 79.7 | 76.3 |
-| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.87, 0.441, 1 | 3, 95.00, 0.507, 1 |
-| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.43 to 102.72 | | |
+| trimmed die at its corner: code, f (MHz), VCTRL (V), LOCK | locks, VCTRL 0.15 to 0.7 | extracted core | | 28, 102.86, 0.441, 1 | 3, 94.95, 0.507, 1 |
+| stretch: clock at code 18 over supply and temperature (MHz) | 97 to 103 | extracted core | 95.41 to 102.71 | | |
 | core's ramp interval at balance over the kit's R·C | 1.00 to 1.05 | extracted core | 1.0281 | 1.0246 | 1.0269 |
 | logic bench failures, reset test unknown outputs | 0, 0 | RTL in Icarus | 0, 0 | | |
 | logic flow: violations, worst slack slow and fast at 2.9 ns with 5% derate (ns) | 0, at least 0 | stock OpenROAD flow | 0, 0.130, 0.207 | | |
@@ -151,26 +151,28 @@ the tail of the trim run at the trimmed code.
 
 | Parameter | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| frequency at the code the 100 MHz trim chose (MHz) | 24.75 to 25.25 | extracted core | 24.959 | 24.998 | 24.870 |
-| loop residual f·R·C/4 at code 18, change from tt | within ±1.5% | extracted core | 0.97195 | 0.97502 (+0.32%) | 0.96604 (-0.61%) |
-| residual against the 100 MHz range's at the same corner (%) | within 0.5 | extracted core | 0.008 | 0.015 | 0.141 |
-| VCTRL in lock against the 100 MHz range's (mV) | within 20 | extracted core | 0.024 | 0.068 | 1.038 |
-| dither (%) | at most 0.4 | extracted core | 0.056 | 0.023 | 0.034 |
+| frequency at the code the 100 MHz trim chose (MHz) | 24.75 to 25.25 | extracted core | 24.955 | 24.998 | 24.861 |
+| loop residual f·R·C/4 at code 18, change from tt | within ±1.5% | extracted core | 0.97181 | 0.97536 (+0.37%) | 0.96559 (-0.64%) |
+| residual against the 100 MHz range's at the same corner (%) | within 0.5 | extracted core | 0.001 | 0.019 | 0.114 |
+| VCTRL in lock against the 100 MHz range's (mV) | within 20 | extracted core | 0.035 | 0.171 | 0.922 |
+| dither (%) | at most 0.4 | extracted core | 0.059 | 0.061 | 0.029 |
 | LOCK raised after the change of RANGE | 1 | extracted core | 1 | 1 | 1 |
-| intervals to LOCK again after a change of RANGE, to 25 MHz and back | at most 40 | extracted core | 36, 11 | 11, 11 | 9, 9 |
+| intervals to LOCK again after a change of RANGE, to 25 MHz and back | at most 40 | extracted core | 18, 9 | 14, 14 | 25, 16 |
 | 4·f25 against f100, VCTRL 0.15 V to 0.7 V (%) | within 1 | schematic | 0.013 | 0.009 | 0.005 |
 | ring floor, VCTRL at VSS (MHz) | 7.5 to 20 | schematic | 14.03 | 11.45 | 15.36 |
-| lock from a discharged pump capacitor (us) | at most 500 | model | 259.3 | 400.0 (code 28) | 302.4 (code 3) |
-| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.005 | 0.002 | 0.122 |
+| lock from a discharged pump capacitor (us) | at most 500 | model | 259.0 | 400.0 (code 28) | 301.7 (code 3) |
+| locked frequency, model against transistors (%) | at most 0.5 | model and extracted core | 0.059 | 0.018 | 0.002 |
 | divider: output period over input period, on a 330 MHz and a 40 MHz clock | 3.999 to 4.001 | schematic | 4.0000, 4.0005 | 4.0000, 4.0005 | 4.0000, 4.0004 |
 | divider: narrowest CLK pulse after a change of RANGE, share of the input's half period | at least 0.8 | schematic | 0.991 | 0.976 | 0.992 |
 | supply current in lock (mA) | at most 0.8 at tt | extracted core, logic as the kit's cell netlists without junction areas or wiring, which understates the logic's share; `make idd25` at commit b3c2704, outside CI | 0.168 | | |
 
 Every row of the specification is met at the corners of CI except the stretch row, which gates
 nothing and misses at 105 C because the resistor's temperature coefficient is not compensated. The
-relock into the 25 MHz range at tt takes 36 intervals of the 40 allowed: with LOCK low the full step
-leaves one of the loop's two levels almost on the comparator's balance, whose decisions there break
-the run of eight alternations that LOCK needs. The design aims at dither of 0.3% under the whole noise
+relock into the 25 MHz range takes 18, 14 and 25 intervals of the 40 allowed at tt, ss and ff. The
+count turns on small differences: at commit 4fe01fa, before the whole-loop decks ran at SPICE's
+default trtol, the same run at tt took 36, because with LOCK low the full step leaves one of the loop's
+two levels almost on the comparator's balance, whose decisions there break the run of eight
+alternations that LOCK needs. The design aims at dither of 0.3% under the whole noise
 estimate and reaches 0.389% at worst in the model's records (Real-number model of the loop).
 
 The loop residual is the frequency times the kit's R·C (the res_high_po bodies in the path at the code
@@ -179,7 +181,7 @@ near 0.97 because the ramp interval at balance is about 3% longer than R·C, fro
 on the ramp node and the comparator's kickback. Its change from tt stays inside the ±0.75% budgeted
 for the extracted core. The stretch row misses at 105 C, and the trimmed fast die runs near 95 MHz
 there, because the resistor's temperature coefficient is not compensated. The supply hardly moves the
-clock: 1.62 V and 1.98 V differ by under 0.03% at either temperature.
+clock: 1.62 V and 1.98 V differ by 0.04% at -40 C and 0.12% at 105 C.
 
 In lock from discharge the loop climbs one up step (0.35 mV to 0.55 mV of VCTRL) per interval from the
 ring's floor. The model's records in lock with the whole noise estimate (decision noise with the
@@ -213,7 +215,7 @@ depart from their median by more than 5%, and counts an edge only after CLK has 
 tenth of its swing to above nine tenths, so ringing on CLK is not read as edges.
 
 At the three process corners the procedure put the dies at codes 18, 28 and 3 (fractional 18.08,
-28.14 and 3.04), where they run at 99.83, 100.01 and 99.50 MHz (CI at commit 4fe01fa). One code serves both ranges: the 25 MHz
+28.14 and 3.06), where they run at 99.82, 100.02 and 99.47 MHz (CI at commit b84ee6a). One code serves both ranges: the 25 MHz
 range alone, trimmed by the same procedure (`make trim25`, 2026-12-25, with the divider of 66
 transistors), chose the same codes 18, 28 and 3 (fractional 18.09, 28.14 and 3.05), which run there at
 24.953, 25.003 and 24.867 MHz.

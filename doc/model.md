@@ -27,7 +27,8 @@ with the ring and the logic, but VCTRL is driven through 100 ohm along a slow ra
 from 1.5% below to 1.5% above a first estimate over 16 intervals, and T_b is the mean of the last ramp
 decided long and the first decided short. The 25 MHz range has the same ramp and ramp time, so its sweep
 runs from 0.5% below to 0.5% above the 100 MHz range's T_b over 6 intervals, a step of 0.17% against the
-first sweep's 0.19%; in CI the two ranges' T_b differed by 0.03% or less. Readings without the ring clocking the logic missed the loop by up to 0.8% (Design
+first sweep's 0.19%; in CI at commit b84ee6a the two ranges' T_b differed by 0.01%, 0.04% and 0.20% at
+tt, ss and ff. Readings without the ring clocking the logic missed the loop by up to 0.8% (Design
 failures, "Interval at balance off the loop by up to 0.8%").
 
 ## Figures in CI
