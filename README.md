@@ -214,7 +214,10 @@ minutes. Two changes followed. The whole-loop decks run at SPICE's default trtol
 cut it to 1 for the logic's d_cosim devices: over 3 us of the loop at tt this took 23% fewer iterations
 and moved the intervals in lock by under 0.01%. And the loop, trim, model, idd and extreme benches name
 their own time-outs in signoff/lintock.toml. Bringing CI under the budget on this machine needs more
-than half of its work cut, which is open.
+than half of its work cut, which is open. One lever was measured outside CI: in the 100 MHz range the
+divider holds its counter's data at zero but its latches stay clocked by the ring, and 3 us of the loop
+deck at tt took 105 s of CPU with the divider replaced by two inverters against 145 s with it, the two
+run side by side (a measurement of where the time goes, not a design).
 
 The table gives each bench's runs in the `signoff run` of the CI run at b84ee6a, with the sums of the
 run at 4fe01fa beside them. One run's time is read from the first and last files that the run wrote;
