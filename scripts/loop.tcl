@@ -134,8 +134,8 @@ proc loop::run {name text} {
 
   # one thread a run, where ngspice's own default is two; and SPICE's default bound on truncation error
   # (trtol 7), which ngspice otherwise cuts to 1 for the logic's d_cosim devices. The whole-loop decks'
-  # 100 ps step bound sets their step: over 3 us of the loop at tt, trtol 7 moved the intervals in
-  # lock by under 0.01% and took 23% fewer iterations
+  # 100 ps step bound sets their step: over 3 us of the loop at tt, trtol 7 moved the intervals of the
+  # limit cycle near lock by under 0.01% and took 23% fewer iterations
   if {![regsub {\n\.control\n} $text "\n.control\nset num_threads=1\nset xtrtol=7\n" text]} { error "the deck $name has no control section" }
   set handle [open $deck w]
   puts $handle $text

@@ -212,7 +212,7 @@ core-minutes and 25.0 minutes on 8 cores. On a machine with 2.0 GHz cores CI at
 commit 45560f6 failed: signoff stopped the loop, trim and model runs at tt at its default time-out of 30
 minutes. Two changes followed. The whole-loop decks run at SPICE's default trtol of 7, where ngspice had
 cut it to 1 for the logic's d_cosim devices: over 3 us of the loop at tt this took 23% fewer iterations
-and moved the intervals in lock by under 0.01%. And the loop, trim, model, idd and extreme benches name
+and moved the intervals of the limit cycle near lock by under 0.01% (LOCK had not yet risen). And the loop, trim, model, idd and extreme benches name
 their own time-outs in signoff/lintock.toml. Bringing CI under the budget on this machine needs more
 than half of its work cut, which is open. One lever was measured outside CI: in the 100 MHz range the
 divider holds its counter's data at zero but its latches stay clocked by the ring, and 3 us of the loop
